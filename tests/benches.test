@@ -1,0 +1,95 @@
+# ----------------------------------------------------------------------
+# benches.test    Tests of the offset, kickback and sense benches
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] lib.tcl]
+namespace import ::tcltest::*
+configure -verbose {pass error}
+
+set single design/sa_latch/candidates/st1.spice
+set skewed tests/cases/sa_latch_skewed.spice
+
+# ----------------------------------------------------------------------
+# Kickback
+# ----------------------------------------------------------------------
+
+# The single-tail latch pulls its floating lines down as the input
+# channels form, and barely up.
+test kickback-down "kickback_mv takes a downward excursion" -body {
+    set text [simulate kickback tt kick_single --schematic -D netlist=$single]
+    lassign [figure $text kickback kick_down_mv] down_low down_high
+    lassign [figure $text kickback kick_up_mv] up_low up_high
+    lassign [figure $text kickback kickback_mv] kick_low kick_high
+    list [expr {$down_low > 20}] [expr {$up_high < 0.5 * $down_low}] \
+        [expr {abs($kick_high - $down_high) < 0.01}]
+} -result {1 1 1}
+
+# The isolated latch lifts its lines through the pass devices' gates as
+# SAE rises, so here the worst excursion is upward.
+test kickback-up "kickback_mv takes an upward excursion" -body {
+    set text [simulate kickback tt kick_isolated --schematic]
+    lassign [figure $text kickback kick_down_mv] down_low down_high
+    lassign [figure $text kickback kick_up_mv] up_low up_high
+    lassign [figure $text kickback kickback_mv] kick_low kick_high
+    list [expr {$up_low > $down_high}] [expr {abs($kick_high - $up_high) < 0.01}]
+} -result {1 1}
+
+# ----------------------------------------------------------------------
+# Offset
+# ----------------------------------------------------------------------
+
+# xmi2 is a quarter narrower, so every sample flips near -35 mV.  A
+# swapped sign or a bisection that stops at a range end shows here.
+test offset-known "a known offset is found with its sign" -body {
+    set text [simulate offset tt offset_known --schematic --samples 3 -D netlist=$skewed]
+    lassign [figure $text offset offset_mv] low high
+    list [expr {$low > -60 && $high < -20}]
+} -result {1}
+
+test offset-narrow "a range short of the offset prints nothing" -body {
+    set text [simulate offset tt offset_narrow --schematic --samples 3 -D netlist=$skewed \
+                  --at vlo=-0.02 --at vhi=0.02]
+    list [has_figure $text offset d_lo] [has_figure $text offset offset_mv] \
+        [regexp {row offset_sigma, not measured: 3 of 3 runs gave no value} $text]
+} -result {1 0 1}
+
+# ----------------------------------------------------------------------
+# Sense
+# ----------------------------------------------------------------------
+
+test sense-both "delay_ps and energy_fj are printed for both reads" -body {
+    set text [simulate sense tt sense_both --schematic]
+    regexp -line {^sense [^:]*: .*$} $text line
+    list [has_figure $text sense t_dout] [has_figure $text sense t_doutb] \
+        [regexp {delay_ps=} $line] [regexp {energy_fj=} $line]
+} -result {1 1 1 1}
+
+# ----------------------------------------------------------------------
+# Planted faults
+# ----------------------------------------------------------------------
+
+# q is shorted to its neighbour in the layout, so no read is ever decided
+# and no sample may give an offset.
+test offset-latch-short "the offset bench fails on the latch_short copy" -body {
+    set copy [faulty_copy latch_short {netlist gds}]
+    set text [exec_in $copy simulate offset tt offset_short --samples 3]
+    list [has_figure $text offset offset_mv] \
+        [regexp {row offset_sigma, not measured: 3 of 3 runs gave no value} $text]
+} -result {0 1}
+
+# A quarter tail must slow the ss read, never crash it.
+test tail-quarter-log "the tail_quarter copy simulates with no ngspice error" -body {
+    set copy [faulty_copy tail_quarter {netlist}]
+    set text [exec_in $copy simulate sense ss_hot tail_quarter --schematic]
+    set logs [glob -nocomplain $copy/build/tests/tail_quarter/spec/sense/*/run.log]
+    set errors 0
+    foreach log $logs {
+        set channel [open $log]
+        incr errors [regexp -all -line {^Error|error:} [read $channel]]
+        close $channel
+    }
+    lassign [figure $text sense delay_ps] low high
+    list [llength $logs] $errors [expr {$low > 0}]
+} -result {1 0 1}
+
+cleanupTests

@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------
+# lib.tcl    Shared procedures of the bench tests
+# ----------------------------------------------------------------------
+
+package require tcltest
+
+set ::root [file normalize [file join [file dirname [info script]] ..]]
+cd $::root
+
+# Number, or a range low..high as signoff prints it
+set ::number {-?[0-9]+(?:\.[0-9]+)?(?:e[-+]?[0-9]+)?}
+
+# Run one bench through signoff and return all that it printed.
+proc simulate {bench corner out args} {
+    set command [list signoff sim signoff/sense_amp.toml $bench --corner $corner \
+                     --out build/tests/$out -j 2 {*}$args]
+    catch {exec {*}$command 2>@1} text
+    return $text
+}
+
+# Each value that the bench printed under a name, as {low high}, or an
+# error when the name is missing.
+proc figure {text bench name} {
+    if {![regexp -line "^$bench \[^:\]*: (.*)\$" $text -> values]} {
+        error "no line of bench $bench in: $text"
+    }
+    set pattern "(?:^|, )$name=($::number)(?:\\.\\.($::number))?"
+    if {![regexp $pattern $values -> low high]} {
+        error "no $name in: $values"
+    }
+    if {$high eq ""} {
+        set high $low
+    }
+    list $low $high
+}
+
+proc has_figure {text bench name} {
+    expr {![catch {figure $text $bench $name}]}
+}
+
+# A copy of the project's sources with one fault patch applied, built by
+# the given make targets.  Returns the copy's folder.
+proc faulty_copy {fault targets} {
+    set copy $::root/build/tests/copies/$fault
+    file delete -force $copy
+    file mkdir $copy
+    exec rsync -a --exclude /build --exclude /.git $::root/ $copy/
+    exec patch -d $copy -p1 -s < $::root/tests/faults/$fault.patch
+    exec make -C $copy {*}$targets 2>@1
+    return $copy
+}
+
+# Run a command of this file with the project root moved to a copy.
+proc exec_in {copy args} {
+    set here [pwd]
+    cd $copy
+    try {
+        return [{*}$args]
+    } finally {
+        cd $here
+    }
+}
