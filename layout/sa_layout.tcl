@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------
-# sa_layout.tcl    Shared layout procedures
+# sa_layout.tcl    Shared layout procedures of the sense amplifier
 # ----------------------------------------------------------------------
-# Lengths are in um.  Each device is its own generator instance, and rows
-# of devices are joined by metal2 tracks and metal3 trunks.
 
 namespace eval sa {
     variable grid          0.005
@@ -11,17 +9,21 @@ namespace eval sa {
     variable well_gap      0.20
     variable well_over     0.18
     variable diff_space    0.27
-    variable stripe_width  0.23
-    variable track_width   0.28
+    variable tap_space     0.27
+    variable stub_width    0.14
+    variable track_width   0.14
     variable track_pitch   0.42
     variable track_margin  0.27
-    variable trunk_width   0.33
+    variable trunk_width   0.30
     variable trunk_pitch   0.63
+    variable m1_space      0.14
+    variable pad_half      0.13
 
     variable device
     variable generated 0
     variable rows     [dict create]
     variable row      {}
+    variable aligned  [dict create]
     variable elements {}
     variable width    0
     variable bars     {}
@@ -29,6 +31,8 @@ namespace eval sa {
     variable vias     [dict create]
     variable pads     [dict create]
     variable segments [dict create]
+    variable jumpers  [dict create]
+    variable trunks   [dict create]
 }
 
 # ----------------------------------------------------------------------
@@ -41,7 +45,8 @@ proc sa::snap {value} {
 }
 
 proc sa::rect {layer x0 y0 x1 y1} {
-    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    box values [snap [expr {min($x0, $x1)}]]um [snap [expr {min($y0, $y1)}]]um \
+        [snap [expr {max($x0, $x1)}]]um [snap [expr {max($y0, $y1)}]]um
     paint $layer
 }
 
@@ -50,9 +55,15 @@ proc sa::center_rect {layer x y half_x half_y} {
         [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
 
-proc sa::via1 {x y} {
-    center_rect m1   $x $y 0.16 0.13
-    center_rect m2   $x $y 0.16 0.13
+# Pads are long across a track and long along a source or drain stripe
+proc sa::via1 {x y {along x}} {
+    if {$along eq "x"} {
+        center_rect m1 $x $y 0.16 0.13
+        center_rect m2 $x $y 0.16 0.13
+    } else {
+        center_rect m1 $x $y 0.13 0.16
+        center_rect m2 $x $y 0.13 0.16
+    }
     center_rect via1 $x $y 0.13 0.13
 }
 
@@ -90,36 +101,33 @@ proc sa::begin {cell} {
     box values 0 0 0 0
 }
 
-# A row places its gates on one side (up or down) and its sources and
-# drains on the other.  A rail net is tied over the devices on metal2.
-proc sa::row {name side {rail {}}} {
+# A row puts the gate contacts of its devices on one side, up or down
+proc sa::row {name side} {
     variable rows
     variable row
-    dict set rows $name [dict create side $side rail $rail devices {}]
+    if {$side ni {up down}} {
+        error "row $name: gate side must be up or down"
+    }
+    dict set rows $name [dict create side $side devices {}]
     set row $name
 }
 
-# Nets are given as {drain gate source}, the drain being the west side.
+# Nets are {west gate east}
 proc sa::device {name type width length nets} {
     variable rows
     variable row
     variable device
+    variable generated
 
-    set side [dict get $rows $row side]
-    if {$side eq "up"} {
-        set top 1
-        set bottom 0
-    } else {
-        set top 0
-        set bottom 1
-    }
+    set up [expr {[dict get $rows $row side] eq "up"}]
+
     # Generate each device at its own spot, because Magic refuses a second
     # instance of the same cell on top of the first.
-    variable generated
     set spot [snap [expr {-20.0 * [incr generated]}]]
     box values ${spot}um -100um ${spot}um -100um
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name \
-        w [snap $width] l [snap $length] nf 1 guard 0 topc $top botc $bottom
+        w [snap $width] l [snap $length] nf 1 guard 0 \
+        topc $up botc [expr {!$up}]
     if {[instance list celldef $name] eq ""} {
         error "generator failed for $name"
     }
@@ -133,13 +141,16 @@ proc sa::device {name type width length nets} {
     }
 }
 
-# Device geometry in the coordinates of the generated cell
+# Place a device with its west diffusion edge under that of another
+proc sa::align {name reference} {
+    variable aligned
+    dict set aligned $name $reference
+}
+
 proc sa::probe {name} {
     variable device
 
     set type $device($name,type)
-    set diffusion [string index $type 0]diff
-    set contact   [string index $type 0]dc
     pushstack [instance list celldef $name]
     select top cell
     set device($name,bounds) {}
@@ -147,22 +158,22 @@ proc sa::probe {name} {
         lappend device($name,bounds) [magic::i2u $value]
     }
     set device($name,gate)    [extent $type]
-    set device($name,diff)    [extent $diffusion]
-    set device($name,contact) [extent $contact]
+    set device($name,diff)    [extent [string index $type 0]diff]
+    set device($name,contact) [extent [string index $type 0]dc]
     set device($name,poly)    [extent pc]
     popstack
 }
 
-proc sa::row_width {name} {
-    variable rows
+proc sa::is_dummy {name} {
     variable device
-    variable diff_space
+    lassign $device($name,nets) west gate east
+    expr {$west eq "vss" && $gate eq "vss" && $east eq "vss"}
+}
 
-    set total [expr {-$diff_space}]
-    foreach member [dict get $rows $name devices] {
-        set total [expr {$total + [diff_width $member] + $diff_space}]
-    }
-    return $total
+proc sa::diff_width {name} {
+    variable device
+    lassign $device($name,diff) x0 y0 x1 y1
+    return [expr {$x1 - $x0}]
 }
 
 # Move a device so that its west diffusion edge is at x and its
@@ -187,68 +198,178 @@ proc sa::place {name x y} {
     set device($name,shift) [list [snap $shift_x] [snap $shift_y]]
 }
 
-# Placed terminal geometry: {x y0 y1} of a source or drain stripe, or
-# {x y} of the gate contact
-proc sa::terminal {name which} {
-    variable device
+# ----------------------------------------------------------------------
+# Placed geometry
+# ----------------------------------------------------------------------
 
+# Stripe of a source or drain: {x y0 y1}
+proc sa::stripe {name which} {
+    variable device
     lassign $device($name,shift) shift_x shift_y
     lassign $device($name,gate) gate_x0 gate_y0 gate_x1 gate_y1
     lassign $device($name,contact) contact_x0 contact_y0 contact_x1 contact_y1
-    lassign $device($name,poly) poly_x0 poly_y0 poly_x1 poly_y1
     set y0 [expr {$gate_y0 + $shift_y}]
     set y1 [expr {$gate_y1 + $shift_y}]
-    switch $which {
-        d {return [list [expr {$contact_x0 + 0.085 + $shift_x}] $y0 $y1]}
-        s {return [list [expr {$contact_x1 - 0.085 + $shift_x}] $y0 $y1]}
-        g {return [list [expr {($poly_x0 + $poly_x1) / 2.0 + $shift_x}] \
-                       [expr {($poly_y0 + $poly_y1) / 2.0 + $shift_y}]]}
+    if {$which eq "w"} {
+        return [list [expr {$contact_x0 + 0.085 + $shift_x}] $y0 $y1]
     }
+    return [list [expr {$contact_x1 - 0.085 + $shift_x}] $y0 $y1]
 }
 
-# Distance from the gate-side diffusion edge to the gate contact centre
-proc sa::contact_offset {name} {
+# Metal1 pad of the gate contact: {x y half_x half_y}
+proc sa::gate_pad {name} {
     variable device
-    lassign $device($name,gate) gate_x0 gate_y0 gate_x1 gate_y1
-    lassign $device($name,poly) poly_x0 poly_y0 poly_x1 poly_y1
-    set centre [expr {($poly_y0 + $poly_y1) / 2.0}]
-    return [expr {max($gate_y0 - $centre, $centre - $gate_y1)}]
+    lassign $device($name,shift) shift_x shift_y
+    lassign $device($name,poly) x0 y0 x1 y1
+    list [expr {($x0 + $x1) / 2.0 + $shift_x}] \
+        [expr {($y0 + $y1) / 2.0 + $shift_y}] \
+        [expr {($x1 - $x0) / 2.0 + 0.06}] [expr {($y1 - $y0) / 2.0 + 0.03}]
 }
 
-proc sa::device_width {name} {
+# Diffusion of a placed device: {x0 y0 x1 y1}
+proc sa::diffusion {name} {
     variable device
+    lassign $device($name,shift) shift_x shift_y
+    lassign $device($name,diff) x0 y0 x1 y1
     lassign $device($name,gate) gate_x0 gate_y0 gate_x1 gate_y1
-    return [expr {$gate_y1 - $gate_y0}]
+    list [expr {$x0 + $shift_x}] [expr {$gate_y0 + $shift_y}] \
+        [expr {$x1 + $shift_x}] [expr {$gate_y1 + $shift_y}]
+}
+
+# Smallest distance from a stub centre to the gate centre that keeps the
+# stub clear of the gate pad
+proc sa::clear_of_pad {name} {
+    variable stub_width
+    variable m1_space
+    variable pad_half
+    lassign [gate_pad $name] x y half_x
+    expr {max($half_x, $pad_half + 0.03) + $m1_space + $stub_width / 2.0 + 0.01}
+}
+
+# Extremes of the metal1 and diffusion of a placed row: {low high}
+proc sa::row_reach {name} {
+    variable rows
+    set side [dict get $rows $name side]
+    set low 1e9
+    set high -1e9
+    foreach member [dict get $rows $name devices] {
+        lassign [diffusion $member] x0 y0 x1 y1
+        set low  [expr {min($low, $y0)}]
+        set high [expr {max($high, $y1)}]
+        lassign [gate_pad $member] x y half_x half_y
+        set low  [expr {min($low, $y - $half_y)}]
+        set high [expr {max($high, $y + $half_y)}]
+    }
+    list $low $high
 }
 
 # ----------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------
 
-# Elements, from the bottom up:
-#   {bar ptap|ntap}     tap ring edge, the second bar of a kind closes it
-#   {channel SLOT ...}  metal2 tracks, each slot a list of nets
-#   {row NAME}          a row made by sa::row and sa::device
+# Neighbours that face each other on one net share a strap, and each
+# side of a gap is told how far its metal1 reaches into the gap.
+proc sa::row_plan {name} {
+    variable rows
+    variable device
+    variable aligned
+
+    set members [dict get $rows $name devices]
+    set groups {}
+    for {set index 0} {$index < [llength $members]} {incr index} {
+        set member [lindex $members $index]
+        foreach which {w e} {
+            set net [lindex $device($member,nets) [expr {$which eq "w" ? 0 : 2}]]
+            set key [list $member $which]
+            if {[is_dummy $member]} continue
+            if {$which eq "w" && $index > 0} {
+                set left [lindex $members [expr {$index - 1}]]
+                if {![is_dummy $left] && [lindex $device($left,nets) 2] eq $net
+                        && ![dict exists $aligned $member]} {
+                    continue
+                }
+            }
+            set group [list $net $key]
+            if {$which eq "e" && $index < [llength $members] - 1} {
+                set right [lindex $members [expr {$index + 1}]]
+                if {![is_dummy $right] && [lindex $device($right,nets) 0] eq $net
+                        && ![dict exists $aligned $right]} {
+                    lappend group [list $right w]
+                }
+            }
+            lappend groups $group
+        }
+    }
+    dict set rows $name groups $groups
+}
+
 proc sa::stack {list} {
     variable elements $list
     variable rows
     variable width
     variable bars
     variable slots
+    variable aligned
+    variable device
     variable ring_width
     variable ring_space
     variable well_gap
     variable well_over
     variable track_pitch
     variable track_margin
+    variable tap_space
+    variable m1_space
 
-    set widest 0
+    set index 0
+    foreach element $elements {
+        switch [lindex $element 0] {
+            row {
+                dict set rows [lindex $element 1] index $index
+            }
+            channel {
+                dict set slots $index [dict create \
+                    heights {} nets [lrange $element 1 end]]
+            }
+        }
+        incr index
+    }
     dict for {name info} $rows {
-        set widest [expr {max($widest, [row_width $name])}]
+        row_plan $name
+    }
+
+    # Widths and x placement
+    set widest 0
+    set spans [dict create]
+    dict for {name info} $rows {
+        set total 0
+        set previous {}
+        set offsets {}
+        foreach member [dict get $info devices] {
+            if {[dict exists $aligned $member]} continue
+            if {$previous ne ""} {
+                set total [expr {$total + [gap $previous $member]}]
+            }
+            lappend offsets $member $total
+            set total [expr {$total + [diff_width $member]}]
+            set previous $member
+        }
+        dict set spans $name [list $total $offsets]
+        set widest [expr {max($widest, $total)}]
     }
     set width [snap [expr {$widest + 2 * ($ring_width + $ring_space)}]]
     set centre [expr {$width / 2.0}]
+    set places [dict create]
+    dict for {name span} $spans {
+        lassign $span total offsets
+        foreach {member offset} $offsets {
+            dict set places $member [expr {$centre - $total / 2.0 + $offset}]
+        }
+    }
+    dict for {member reference} $aligned {
+        dict set places $member [dict get $places $reference]
+    }
 
+    # Heights, from the bottom up
     set previous {}
     set level 0
     set open [dict create]
@@ -261,7 +382,11 @@ proc sa::stack {list} {
                 set tap [lindex $element 1]
                 switch [lindex $previous 0] {
                     channel {set y0 [expr {$level + $track_margin}]}
-                    bar {set y0 [expr {$level + $well_gap + $well_over}]}
+                    bar     {set y0 [expr {$level + $well_gap + $well_over}]}
+                    row {
+                        lassign [row_reach [lindex $previous 1]] low high
+                        set y0 [expr {max($level + $tap_space, $high + $m1_space)}]
+                    }
                     default {set y0 [expr {$tap eq "ntap" ? $well_over : 0}]}
                 }
                 set y1 [expr {$y0 + $ring_width}]
@@ -271,17 +396,20 @@ proc sa::stack {list} {
                 } else {
                     dict set open $tap $y0
                 }
-                lappend bars [list $tap $y0 $y1]
+                lappend bars [list $tap $y0 $y1 $index]
                 set level $y1
             }
             channel {
                 switch [lindex $previous 0] {
                     bar {set first [expr {$level + $track_margin}]}
-                    row {set first $level}
+                    row {
+                        lassign [row_reach [lindex $previous 1]] low high
+                        set first [expr {$high + $track_margin}]
+                    }
                     default {error "a channel must follow a bar or a row"}
                 }
-                set count [expr {[llength $element] - 1}]
                 set heights {}
+                set count [expr {[llength $element] - 1}]
                 for {set slot 0} {$slot < $count} {incr slot} {
                     lappend heights [snap [expr {$first + $slot * $track_pitch}]]
                 }
@@ -290,12 +418,14 @@ proc sa::stack {list} {
                 set level [lindex $heights end]
             }
             row {
-                if {[lindex $previous 0] ne "channel"} {
-                    error "a row must follow a channel"
-                }
                 set name [lindex $element 1]
-                dict set rows $name index $index
-                set level [place_row $name $level $centre]
+                switch [lindex $previous 0] {
+                    channel {set floor [expr {$level + $track_margin}]}
+                    bar     {set floor [expr {$level + $tap_space}]}
+                    default {error "a row must follow a channel or a bar"}
+                }
+                place_row $name $floor $places
+                set level [lindex [row_reach $name] 1]
             }
             default {
                 error "unknown floorplan element $kind"
@@ -314,45 +444,87 @@ proc sa::stack {list} {
     }
 }
 
-# Place one row above a channel whose top slot is at y; return the
-# level that the next channel starts from.
-proc sa::place_row {name y centre} {
-    variable rows
+# Diffusion gap between two neighbours, widened where a stub leaves
+# through the gate side into the gap
+proc sa::gap {left right} {
     variable diff_space
+    variable m1_space
+    variable stub_width
+    set reach 0
+    foreach {member which} [list $left e $right w] {
+        set reach [expr {$reach + [jog_reach $member $which]}]
+    }
+    expr {max($diff_space, $reach + $m1_space + 0.03)}
+}
+
+# How far past its diffusion edge the metal1 of one side may reach
+proc sa::jog_reach {name which} {
+    variable device
+    variable rows
+    variable stub_width
+    if {[is_dummy $name]} {
+        return -0.03
+    }
+    set row $device($name,row)
+    foreach group [dict get $rows $row groups] {
+        set members [lrange $group 1 end]
+        if {[list $name $which] ni $members} continue
+        if {[llength $members] > 1} {
+            return -0.03
+        }
+        if {[exit_side [lindex $group 0] $row] ne "gate"} {
+            return -0.03
+        }
+        lassign $device($name,gate) gate_x0 gate_y0 gate_x1 gate_y1
+        lassign $device($name,diff) diff_x0 diff_y0 diff_x1 diff_y1
+        set edge [expr {($diff_x1 - $diff_x0) / 2.0}]
+        set need [expr {[clear_of_pad_raw $name] + $stub_width / 2.0}]
+        return [expr {max(-0.03, $need - $edge)}]
+    }
+    return -0.03
+}
+
+proc sa::clear_of_pad_raw {name} {
+    variable device
+    variable stub_width
+    variable m1_space
+    variable pad_half
+    lassign $device($name,poly) x0 y0 x1 y1
+    expr {max(($x1 - $x0) / 2.0 + 0.06, $pad_half + 0.03) + $m1_space \
+        + $stub_width / 2.0 + 0.01}
+}
+
+# Gate-side diffusion edges of a row line up, clear of the floor below
+proc sa::place_row {name floor places} {
+    variable rows
+    variable device
 
     set side [dict get $rows $name side]
     set members [dict get $rows $name devices]
-    set x [expr {$centre - [row_width $name] / 2.0}]
-
     if {$side eq "down"} {
-        set top 0
+        set reach 0
         foreach member $members {
-            set edge [expr {$y + [contact_offset $member]}]
-            place $member $x $edge
-            set top [expr {max($top, $edge + [device_width $member])}]
-            set x [expr {$x + [diff_width $member] + $diff_space}]
+            lassign $device($member,gate) gate_x0 gate_y0
+            lassign $device($member,poly) poly_x0 poly_y0 poly_x1 poly_y1
+            set reach [expr {max($reach, $gate_y0 - ($poly_y0 - 0.03))}]
         }
-        return [expr {$top + 0.13}]
+        set edge [expr {$floor + $reach}]
+    } else {
+        set tallest 0
+        foreach member $members {
+            set tallest [expr {max($tallest, [device_height $member])}]
+        }
+        set edge [expr {$floor + $tallest}]
     }
-
-    set tallest 0
     foreach member $members {
-        set tallest [expr {max($tallest, [device_width $member])}]
+        place $member [dict get $places $member] $edge
     }
-    set edge [expr {$y + 0.13 + $tallest}]
-    set level 0
-    foreach member $members {
-        place $member $x $edge
-        set level [expr {max($level, $edge + [contact_offset $member])}]
-        set x [expr {$x + [diff_width $member] + $diff_space}]
-    }
-    return $level
 }
 
-proc sa::diff_width {name} {
+proc sa::device_height {name} {
     variable device
-    lassign $device($name,diff) x0 y0 x1 y1
-    return [expr {$x1 - $x0}]
+    lassign $device($name,gate) gate_x0 gate_y0 gate_x1 gate_y1
+    return [expr {$gate_y1 - $gate_y0}]
 }
 
 # Tap ring of contacted tap, local interconnect and metal1; an ntap ring
@@ -401,6 +573,9 @@ proc sa::draw_ring {tap x0 y0 x1 y1} {
 
 proc sa::slot_of {index net} {
     variable slots
+    if {![dict exists $slots $index]} {
+        return {}
+    }
     set channel [dict get $slots $index]
     set slot 0
     foreach nets [dict get $channel nets] {
@@ -409,7 +584,70 @@ proc sa::slot_of {index net} {
         }
         incr slot
     }
-    error "net $net has no track in channel $index"
+    return {}
+}
+
+# Index of the element next to a row on one side
+proc sa::beside {row direction} {
+    variable rows
+    set index [dict get $rows $row index]
+    set step [expr {$direction eq "up" ? 1 : -1}]
+    return [expr {$index + $step}]
+}
+
+# Supply bar at an index or beyond a channel there
+proc sa::bar_beyond {index direction tap} {
+    variable elements
+    variable bars
+    set step [expr {$direction eq "up" ? 1 : -1}]
+    for {set at $index} {$at >= 0 && $at < [llength $elements]} {incr at $step} {
+        set kind [lindex $elements $at 0]
+        if {$kind eq "bar"} {
+            if {[lindex $elements $at 1] ne $tap} {
+                return {}
+            }
+            foreach bar $bars {
+                if {[lindex $bar 3] == $at} {
+                    return $bar
+                }
+            }
+        }
+        if {$kind ne "channel"} {
+            return {}
+        }
+    }
+    return {}
+}
+
+proc sa::opposite {side} {
+    expr {$side eq "up" ? "down" : "up"}
+}
+
+proc sa::supply_tap {net} {
+    switch $net {
+        vss {return ptap}
+        vdd {return ntap}
+    }
+    return {}
+}
+
+# Where a source or drain net leaves its row: "free" on the side away
+# from the gates, "gate" through the gate side, or "" for a trunk
+proc sa::exit_side {net row} {
+    variable rows
+    set side [dict get $rows $row side]
+    set free [opposite $side]
+    set tap [supply_tap $net]
+    foreach {direction kind} [list $free free $side gate] {
+        set index [beside $row $direction]
+        if {[slot_of $index $net] ne ""} {
+            return $kind
+        }
+        if {$tap ne "" && [bar_beyond $index $direction $tap] ne ""} {
+            return $kind
+        }
+    }
+    return {}
 }
 
 proc sa::add_via {index slot net x {kind via2}} {
@@ -422,114 +660,126 @@ proc sa::add_via {index slot net x {kind via2}} {
 }
 
 proc sa::stub {x from to} {
-    variable stripe_width
-    set half [expr {$stripe_width / 2.0}]
-    rect m1 [expr {$x - $half}] [expr {min($from, $to)}] \
-        [expr {$x + $half}] [expr {max($from, $to)}]
+    variable stub_width
+    set half [expr {$stub_width / 2.0}]
+    rect m1 [expr {$x - $half}] $from [expr {$x + $half}] $to
 }
 
-# Tie every device terminal of every row to its track or rail
+# Run a metal1 stub from y to the track of a net in a channel, or to the
+# supply bar beyond it
+proc sa::reach {net x y index direction} {
+    set found [slot_of $index $net]
+    if {$found ne ""} {
+        lassign $found slot slot_y
+        stub $x $y $slot_y
+        via1 $x $slot_y
+        add_via $index $slot $net $x via1
+        return
+    }
+    set bar [bar_beyond $index $direction [supply_tap $net]]
+    if {$bar eq ""} {
+        error "net $net has no track or bar beside its row"
+    }
+    lassign $bar tap y0 y1
+    if {$direction eq "up"} {
+        stub $x $y [expr {$y0 + 0.1}]
+    } else {
+        stub $x $y [expr {$y1 - 0.1}]
+    }
+}
+
 proc sa::connect {} {
     variable rows
     variable device
-    variable width
-    variable ring_width
+    variable jumpers
+    variable stub_width
 
     dict for {name info} $rows {
-        set side    [dict get $info side]
-        set rail    [dict get $info rail]
-        set index   [dict get $info index]
-        set members [dict get $info devices]
-        if {$side eq "down"} {
-            set gate_channel  [expr {$index - 1}]
-            set drain_channel [expr {$index + 1}]
-        } else {
-            set gate_channel  [expr {$index + 1}]
-            set drain_channel [expr {$index - 1}]
-        }
+        set side [dict get $info side]
+        set free [opposite $side]
 
-        if {$rail ne ""} {
-            set shortest 1e9
-            foreach member $members {
-                set shortest [expr {min($shortest, [device_width $member])}]
-            }
-            lassign [terminal [lindex $members 0] d] x y0 y1
-            if {$side eq "down"} {
-                set rail_y [expr {$y0 + $shortest / 2.0}]
-            } else {
-                set rail_y [expr {$y1 - $shortest / 2.0}]
-            }
-            set half [expr {$ring_width / 2.0}]
-            rect m2 $half [expr {$rail_y - 0.14}] \
-                [expr {$width - $half}] [expr {$rail_y + 0.14}]
-            via1 $half $rail_y
-            via1 [expr {$width - $half}] $rail_y
-        }
-
-        foreach member $members {
-            lassign $device($member,nets) drain gate source
-            if {$drain eq "vss" && $gate eq "vss" && $source eq "vss" \
-                    && $rail eq ""} {
-                if {$member eq [lindex $members 0]} {
-                    tie_dummy $member 1
-                } elseif {$member eq [lindex $members end]} {
-                    tie_dummy $member 0
-                } else {
-                    error "dummy $member is not at an end of row $name"
-                }
+        foreach member [dict get $info devices] {
+            if {[is_dummy $member]} {
+                tie_dummy $member
                 continue
             }
-            foreach which {d g s} net [list $drain $gate $source] {
-                if {$which eq "g"} {
-                    lassign [terminal $member g] x y
-                    lassign [slot_of $gate_channel $net] slot slot_y
-                    stub $x $y $slot_y
-                    via1 $x $slot_y
-                    add_via $gate_channel $slot $net $x via1
-                    continue
+            set net [lindex $device($member,nets) 1]
+            lassign [gate_pad $member] x y
+            reach $net $x $y [beside $name $side] $side
+        }
+
+        foreach group [dict get $info groups] {
+            set net [lindex $group 0]
+            set members [lrange $group 1 end]
+            set kind [exit_side $net $name]
+            lassign [lindex $members 0] first which
+            lassign [stripe $first $which] x y0 y1
+            lassign [diffusion $first] diff_x0 diff_y0 diff_x1 diff_y1
+
+            set middle [expr {($y0 + $y1) / 2.0}]
+            if {[llength $members] > 1} {
+                lassign [lindex $members 1] second
+                lassign [stripe $second w] right
+                set left $x
+                set x [expr {($left + $right) / 2.0}]
+                if {$kind eq "gate" && $side eq "down" || \
+                        $kind eq "free" && $side eq "up"} {
+                    set middle [expr {$y0 + 0.115}]
+                } else {
+                    set middle [expr {$y1 - 0.115}]
                 }
-                lassign [terminal $member $which] x y0 y1
-                if {$net eq $rail} {
-                    via1 $x $rail_y
-                    continue
+                rect m1 $left [expr {$middle - 0.115}] $right [expr {$middle + 0.115}]
+            } elseif {$kind eq "gate"} {
+                lassign [gate_pad $first] gate_x
+                set need [clear_of_pad $first]
+                if {abs($x - $gate_x) < $need} {
+                    set x [expr {$x < $gate_x ? $gate_x - $need : $gate_x + $need}]
                 }
-                lassign [slot_of $drain_channel $net] slot slot_y
-                set end [expr {$side eq "down" ? $y1 : $y0}]
-                stub $x $end $slot_y
-                via1 $x $slot_y
-                add_via $drain_channel $slot $net $x via1
+            }
+
+            switch $kind {
+                free {reach $net $x $middle [beside $name $free] $free}
+                gate {reach $net $x $middle [beside $name $side] $side}
+                default {
+                    if {[llength $members] > 1} {
+                        error "jumper of $net on a shared stripe is not supported"
+                    }
+                    dict lappend jumpers $net [list $x $middle]
+                }
             }
         }
     }
 }
 
-# Cover a dummy at the end of a row with metal1 out to the tap ring
-proc sa::tie_dummy {name west} {
+# Cover a dummy with metal1 out to the nearer side of the tap ring
+proc sa::tie_dummy {name} {
     variable width
-    variable stripe_width
 
-    set half [expr {$stripe_width / 2.0}]
-    lassign [terminal $name d] drain_x y0 y1
-    lassign [terminal $name s] source_x
-    lassign [terminal $name g] gate_x gate_y
-    set bottom [expr {min($y0, $gate_y - 0.115)}]
-    set top    [expr {max($y1, $gate_y + 0.115)}]
-    if {$west} {
-        rect m1 0 $bottom [expr {$source_x + $half}] $top
+    set half 0.115
+    lassign [stripe $name w] west_x y0 y1
+    lassign [stripe $name e] east_x
+    lassign [gate_pad $name] gate_x gate_y half_x half_y
+    set bottom [expr {min($y0, $gate_y - $half_y)}]
+    set top    [expr {max($y1, $gate_y + $half_y)}]
+    if {$gate_x < $width / 2.0} {
+        rect m1 0 $bottom [expr {$east_x + $half}] $top
     } else {
-        rect m1 [expr {$drain_x - $half}] $bottom $width $top
+        rect m1 [expr {$west_x - $half}] $bottom $width $top
     }
 }
 
-# Metal3 trunks join the tracks of a net in different channels.  Each
-# trunk stands on the terminal of its anchor device, where the two vias
-# stack; a trunk without an anchor goes midway between its neighbours.
+# Metal3 trunks join the tracks of a net in different channels and the
+# stripes of its devices that no track reaches.  A trunk stands on the
+# stripe or terminal of its anchor device, or at an offset in um from
+# the middle of the cell.
 proc sa::route {anchors} {
     variable vias
     variable device
     variable width
+    variable jumpers
     variable trunk_width
     variable trunk_pitch
+    variable segments
 
     set spans [dict create]
     dict for {key positions} $vias {
@@ -537,46 +787,24 @@ proc sa::route {anchors} {
         dict lappend spans $net [list $index $slot]
     }
 
-    set places {}
+    set placed {}
     foreach {net anchor} $anchors {
-        if {![dict exists $spans $net]} {
-            error "trunk net $net has no tracks"
-        }
-        set x {}
-        if {$anchor ne ""} {
-            foreach which {d g s} terminal_net $device($anchor,nets) {
-                if {$terminal_net eq $net && $x eq ""} {
-                    set x [lindex [terminal $anchor $which] 0]
+        if {[string is double -strict $anchor]} {
+            set x [expr {$width / 2.0 + $anchor}]
+        } else {
+            set x {}
+            foreach which {w g e} terminal_net $device($anchor,nets) {
+                if {$terminal_net ne $net || $x ne ""} continue
+                if {$which eq "g"} {
+                    set x [lindex [gate_pad $anchor] 0]
+                } else {
+                    set x [lindex [stripe $anchor $which] 0]
                 }
             }
             if {$x eq ""} {
                 error "anchor $anchor of the $net trunk is not on $net"
             }
         }
-        lappend places $x
-    }
-    set count [llength $places]
-    for {set number 0} {$number < $count} {incr number} {
-        if {[lindex $places $number] ne ""} continue
-        set before 0
-        set after $width
-        for {set other [expr {$number - 1}]} {$other >= 0} {incr other -1} {
-            if {[lindex $places $other] ne ""} {
-                set before [lindex $places $other]
-                break
-            }
-        }
-        for {set other [expr {$number + 1}]} {$other < $count} {incr other} {
-            if {[lindex $places $other] ne ""} {
-                set after [lindex $places $other]
-                break
-            }
-        }
-        lset places $number [expr {($before + $after) / 2.0}]
-    }
-
-    set placed {}
-    foreach {net anchor} $anchors x $places {
         set x [snap $x]
         foreach {other other_x} $placed {
             if {abs($x - $other_x) < $trunk_pitch} {
@@ -586,18 +814,41 @@ proc sa::route {anchors} {
         lappend placed $net $x
 
         set heights {}
-        foreach place [dict get $spans $net] {
-            lassign $place index slot
-            lassign [slot_of $index $net] slot_number slot_y
-            lappend heights $slot_y
-            via2 $x $slot_y
-            add_via $index $slot $net $x
+        if {[dict exists $spans $net]} {
+            foreach place [lsort -unique [dict get $spans $net]] {
+                lassign $place index slot
+                lassign [slot_of $index $net] slot_number slot_y
+                lappend heights $slot_y
+                via2 $x $slot_y
+                add_via $index $slot $net $x
+            }
+        }
+        if {[dict exists $jumpers $net]} {
+            foreach point [dict get $jumpers $net] {
+                lassign $point point_x point_y
+                if {abs($point_x - $x) > 0.001} {
+                    error "stripe of $net at $point_x is off its trunk at $x"
+                }
+                via1 $x $point_y y
+                via2 $x $point_y
+                lappend heights $point_y
+            }
+            dict unset jumpers $net
+        }
+        if {[llength $heights] < 2} {
+            error "trunk of $net joins fewer than two places"
         }
         set heights [lsort -real $heights]
-        rect m3 [expr {$x - $trunk_width / 2.0}] \
-            [expr {[lindex $heights 0] - 0.165}] \
-            [expr {$x + $trunk_width / 2.0}] \
-            [expr {[lindex $heights end] + 0.165}]
+        set y0 [expr {[lindex $heights 0] - 0.165}]
+        set y1 [expr {[lindex $heights end] + 0.165}]
+        rect m3 [expr {$x - $trunk_width / 2.0}] $y0 [expr {$x + $trunk_width / 2.0}] $y1
+        dict lappend segments $net [list m3 [expr {$x - $trunk_width / 2.0}] $y0 \
+            [expr {$x + $trunk_width / 2.0}] $y1]
+    }
+    dict for {net points} $jumpers {
+        if {[llength $points] > 1} {
+            error "net $net has stripes that no track or trunk joins"
+        }
     }
     draw_tracks
 }
@@ -609,15 +860,25 @@ proc sa::draw_tracks {} {
     variable segments
     variable track_width
 
-    # Join metal1 via pads of one net that stand closer than the metal1
-    # spacing, which would otherwise leave a notch.
+    # Join via pads of one slot that stand closer than the metal spacing,
+    # which would otherwise leave a notch.  Pads of two nets only come
+    # that close where their tracks meet and short them anyway.
+    set stacks [dict create]
     dict for {key positions} $pads {
         lassign $key index slot net
+        dict lappend stacks [list $index $slot m1] {*}$positions
+    }
+    dict for {key positions} $vias {
+        lassign $key index slot net
+        dict lappend stacks [list $index $slot m2] {*}$positions
+    }
+    dict for {key positions} $stacks {
+        lassign $key index slot layer
         set y [lindex [dict get $slots $index heights] $slot]
-        set positions [lsort -real $positions]
+        set positions [lsort -real -unique $positions]
         foreach left [lrange $positions 0 end-1] right [lrange $positions 1 end] {
             if {$right - $left < 0.46} {
-                rect m1 $left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
+                rect $layer $left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
             }
         }
     }
@@ -626,9 +887,9 @@ proc sa::draw_tracks {} {
     dict for {key positions} $vias {
         lassign $key index slot net
         set positions [lsort -real $positions]
-        set x0 [expr {[lindex $positions 0] - 0.185}]
-        set x1 [expr {[lindex $positions end] + 0.185}]
-        dict lappend lanes [list $index $slot] [list $x0 $x1 $net]
+        set x0 [expr {[lindex $positions 0] - 0.16}]
+        set x1 [expr {[lindex $positions end] + 0.16}]
+        dict lappend lanes [list $index $slot] [list $x0 $x1 $net $positions]
     }
     # Tracks that meet are drawn and reported rather than refused, so that
     # LVS names the shorted nets.
@@ -637,7 +898,7 @@ proc sa::draw_tracks {} {
         set y [lindex [dict get $slots $index heights] $slot]
         set previous {}
         foreach piece [lsort -real -index 0 $pieces] {
-            lassign $piece x0 x1 net
+            lassign $piece x0 x1 net positions
             if {$previous ne "" && $x0 - [lindex $previous 1] < 0.14} {
                 puts stderr "sa_layout: warning: tracks of [lindex $previous 2]\
                     and $net meet in channel $index and are shorted"
@@ -645,7 +906,7 @@ proc sa::draw_tracks {} {
             set previous $piece
             set half [expr {$track_width / 2.0}]
             rect m2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-            dict lappend segments $net [list $x0 [expr {$y - $half}] \
+            dict lappend segments $net [list m2 $x0 [expr {$y - $half}] \
                 $x1 [expr {$y + $half}]]
         }
     }
@@ -655,40 +916,56 @@ proc sa::draw_tracks {} {
 # Ports and output
 # ----------------------------------------------------------------------
 
-# Label each port on metal, on the tap ring for the supplies and on the
-# longest metal2 track otherwise
+# Supplies are labelled on their tap ring, other ports on their longest
+# track or trunk, or else on the stripe of their one device
 proc sa::ports {names} {
     variable segments
     variable bars
     variable width
     variable ring_width
+    variable rows
+    variable device
 
     set number 0
     foreach net $names {
         incr number
-        set supply [dict create vss ptap vdd ntap]
-        if {[dict exists $supply $net]} {
-            set found {}
+        set found {}
+        set tap [supply_tap $net]
+        if {$tap ne ""} {
             foreach bar $bars {
-                lassign $bar tap y0 y1
-                if {$tap eq [dict get $supply $net] && $found eq ""} {
+                lassign $bar kind y0 y1
+                if {$kind eq $tap && $found eq ""} {
                     set found [list m1 $ring_width $y0 \
                         [expr {$width - $ring_width}] $y1]
                 }
             }
-        } else {
-            if {![dict exists $segments $net]} {
-                error "port $net has no track"
-            }
-            set found {}
+        } elseif {[dict exists $segments $net]} {
             set longest -1
             foreach piece [dict get $segments $net] {
-                lassign $piece x0 y0 x1 y1
-                if {$x1 - $x0 > $longest} {
-                    set longest [expr {$x1 - $x0}]
-                    set found [list m2 $x0 $y0 $x1 $y1]
+                lassign $piece layer x0 y0 x1 y1
+                set length [expr {max($x1 - $x0, $y1 - $y0)}]
+                if {$length > $longest} {
+                    set longest $length
+                    set found $piece
                 }
             }
+        } else {
+            dict for {name info} $rows {
+                foreach member [dict get $info devices] {
+                    foreach which {w e} index {0 2} {
+                        if {[lindex $device($member,nets) $index] eq $net \
+                                && $found eq ""} {
+                            lassign [stripe $member $which] x y0 y1
+                            set found [list m1 [expr {$x - 0.115}] $y0 \
+                                [expr {$x + 0.115}] $y1]
+                            rect m1 {*}[lrange $found 1 end]
+                        }
+                    }
+                }
+            }
+        }
+        if {$found eq ""} {
+            error "port $net has no metal to carry its label"
         }
         lassign $found layer x0 y0 x1 y1
         box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um

@@ -64,6 +64,17 @@ test sense-both "delay_ps and energy_fj are printed for both reads" -body {
         [regexp {delay_ps=} $line] [regexp {energy_fj=} $line]
 } -result {1 1 1 1}
 
+# A netlist that is garbled or missing gives no figure and a failed run.
+test sense-garbled "a garbled netlist gives no delay" -body {
+    set text [simulate sense tt sense_garbled --schematic -D netlist=tests/cases/sa_latch_garbled.spice]
+    list [has_figure $text sense delay_ps] [regexp {row delay_tt, not measured} $text]
+} -result {0 1}
+
+test sense-missing "a missing netlist gives no delay" -body {
+    set text [simulate sense tt sense_missing --schematic -D netlist=tests/cases/no_such_netlist.spice]
+    list [has_figure $text sense delay_ps] [regexp {there is no file} $text]
+} -result {0 1}
+
 # ----------------------------------------------------------------------
 # Planted faults
 # ----------------------------------------------------------------------

@@ -42,9 +42,6 @@ N 660 -40 1100 -40 {}
 N 1100 -40 1160 -40 {}
 N 1160 -40 1440 -40 {}
 N 1440 -40 1500 -40 {}
-N -200 -560 -200 -530 {}
-N -200 -500 -140 -500 {}
-N -140 -500 -140 -560 {}
 N 0 -560 0 -530 {}
 N 0 -500 60 -500 {}
 N 60 -500 60 -560 {}
@@ -63,9 +60,6 @@ N 440 -500 440 -560 {}
 N 700 -560 700 -530 {}
 N 700 -500 640 -500 {}
 N 640 -500 640 -560 {}
-N 900 -560 900 -530 {}
-N 900 -500 840 -500 {}
-N 840 -500 840 -560 {}
 N 60 -90 60 -40 {}
 N 60 -120 120 -120 {}
 N 120 -120 120 -40 {}
@@ -113,11 +107,7 @@ N 100 -440 200 -440 {}
 N 700 -470 700 -440 {}
 N 700 -440 620 -440 {}
 N 620 -440 500 -440 {}
-N -200 -470 -200 -320 {}
-N -200 -320 -40 -320 {}
 N -40 -320 200 -320 {}
-N 900 -470 900 -320 {}
-N 900 -320 760 -320 {}
 N 760 -320 500 -320 {}
 N 1100 -450 1100 -430 {}
 N 1100 -430 1100 -410 {}
@@ -190,13 +180,6 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -220 -500 0 0 {name=MR2
-W="tcleval($w_precharge)"
-L="tcleval($l_precharge)"
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -500 0 0 {name=MR0
 W="tcleval($w_precharge)"
 L="tcleval($l_precharge)"
@@ -205,13 +188,6 @@ mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -500 0 1 {name=MR1
-W="tcleval($w_precharge)"
-L="tcleval($l_precharge)"
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -500 0 1 {name=MR3
 W="tcleval($w_precharge)"
 L="tcleval($l_precharge)"
 nf=1
@@ -305,12 +281,10 @@ C {lab_pin.sym} 160 -500 0 0 {name=p42 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 160 -380 0 0 {name=p43 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 160 -260 0 0 {name=p44 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -40 -500 0 0 {name=p45 sig_type=std_logic lab=sae}
-C {lab_pin.sym} -240 -500 0 0 {name=p46 sig_type=std_logic lab=sae}
 C {lab_pin.sym} 540 -500 0 1 {name=p47 sig_type=std_logic lab=q}
 C {lab_pin.sym} 540 -380 0 1 {name=p48 sig_type=std_logic lab=q}
 C {lab_pin.sym} 540 -260 0 1 {name=p49 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 740 -500 0 1 {name=p50 sig_type=std_logic lab=sae}
-C {lab_pin.sym} 940 -500 0 1 {name=p51 sig_type=std_logic lab=sae}
 C {lab_pin.sym} 1000 -430 0 0 {name=p52 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1340 -430 0 0 {name=p53 sig_type=std_logic lab=qb}
 C {lab_pin.sym} -460 -460 0 1 {name=p54 sig_type=std_logic lab=g1}

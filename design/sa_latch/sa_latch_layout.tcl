@@ -18,56 +18,64 @@ set w_latch_unit [expr {$w_latch_n / 2.0}]
 sa::begin $cell
 
 # ----------------------------------------------------------------------
-# Tail row
+# Tail fingers
 # ----------------------------------------------------------------------
 
-sa::row tail down vss
-sa::device xmon1 nfet $w_out_n $l_out   {dout  q   vss}
-sa::device xmt0  nfet $w_tail  $l_tail  {tail  sae vss}
-sa::device xmt1  nfet $w_tail  $l_tail  {tail  sae vss}
-sa::device xmt2  nfet $w_tail  $l_tail  {tail  sae vss}
-sa::device xmt3  nfet $w_tail  $l_tail  {tail  sae vss}
-sa::device xmon2 nfet $w_out_n $l_out   {doutb qb  vss}
+# Neighbours alternate so that each pair shares its tail or vss stripe
+sa::row tail down
+sa::device xmt0 nfet $w_tail $l_tail {tail sae vss}
+sa::device xmt1 nfet $w_tail $l_tail {vss  sae tail}
+sa::device xmt2 nfet $w_tail $l_tail {tail sae vss}
+sa::device xmt3 nfet $w_tail $l_tail {vss  sae tail}
 
 # ----------------------------------------------------------------------
 # Input pair, A B B A between dummies
 # ----------------------------------------------------------------------
 
-sa::row input up
-sa::device xmdi0 nfet $w_input_unit $l_input {vss vss vss}
-sa::device xmi1a nfet $w_input_unit $l_input {x1  g1  tail}
-sa::device xmi2a nfet $w_input_unit $l_input {x2  g2  tail}
-sa::device xmi2b nfet $w_input_unit $l_input {x2  g2  tail}
-sa::device xmi1b nfet $w_input_unit $l_input {x1  g1  tail}
-sa::device xmdi1 nfet $w_input_unit $l_input {vss vss vss}
+sa::row input down
+sa::device xmdi0 nfet $w_input_unit $l_input {vss  vss vss}
+sa::device xmi1a nfet $w_input_unit $l_input {x1   g1  tail}
+sa::device xmi2a nfet $w_input_unit $l_input {tail g2  x2}
+sa::device xmi2b nfet $w_input_unit $l_input {x2   g2  tail}
+sa::device xmi1b nfet $w_input_unit $l_input {tail g1  x1}
+sa::device xmdi1 nfet $w_input_unit $l_input {vss  vss vss}
 
 # ----------------------------------------------------------------------
 # Latch NMOS pair, A B B A between dummies
 # ----------------------------------------------------------------------
 
-sa::row latch down
+sa::row latch up
 sa::device xmdl0 nfet $w_latch_unit $l_latch_n {vss vss vss}
 sa::device xml1a nfet $w_latch_unit $l_latch_n {q   qb  x1}
-sa::device xml2a nfet $w_latch_unit $l_latch_n {qb  q   x2}
+sa::device xml2a nfet $w_latch_unit $l_latch_n {x2  q   qb}
 sa::device xml2b nfet $w_latch_unit $l_latch_n {qb  q   x2}
-sa::device xml1b nfet $w_latch_unit $l_latch_n {q   qb  x1}
+sa::device xml1b nfet $w_latch_unit $l_latch_n {x1  qb  q}
 sa::device xmdl1 nfet $w_latch_unit $l_latch_n {vss vss vss}
+
+# ----------------------------------------------------------------------
+# Output NMOS, under their PMOS
+# ----------------------------------------------------------------------
+
+sa::row output down
+sa::device xmon1 nfet $w_out_n $l_out {dout q  vss}
+sa::device xmon2 nfet $w_out_n $l_out {vss  qb doutb}
 
 # ----------------------------------------------------------------------
 # PMOS row
 # ----------------------------------------------------------------------
 
-sa::row pmos down vdd
-sa::device xmpa1 pfet $w_pass      $l_pass      {g1    sae bl}
-sa::device xmr2  pfet $w_precharge $l_precharge {x1    sae vdd}
-sa::device xmr0  pfet $w_precharge $l_precharge {q     sae vdd}
-sa::device xmp1  pfet $w_latch_p   $l_latch_p   {q     qb  vdd}
+sa::row pmos down
 sa::device xmop1 pfet $w_out_p     $l_out       {dout  q   vdd}
-sa::device xmop2 pfet $w_out_p     $l_out       {doutb qb  vdd}
-sa::device xmp2  pfet $w_latch_p   $l_latch_p   {qb    q   vdd}
+sa::device xmpa1 pfet $w_pass      $l_pass      {bl    sae g1}
+sa::device xmr0  pfet $w_precharge $l_precharge {vdd   sae q}
+sa::device xmp1  pfet $w_latch_p   $l_latch_p   {q     qb  vdd}
+sa::device xmp2  pfet $w_latch_p   $l_latch_p   {vdd   q   qb}
 sa::device xmr1  pfet $w_precharge $l_precharge {qb    sae vdd}
-sa::device xmr3  pfet $w_precharge $l_precharge {x2    sae vdd}
 sa::device xmpa2 pfet $w_pass      $l_pass      {g2    sae blb}
+sa::device xmop2 pfet $w_out_p     $l_out       {vdd   qb  doutb}
+
+sa::align xmon1 xmop1
+sa::align xmon2 xmop2
 
 # ----------------------------------------------------------------------
 # Floorplan and routing
@@ -75,31 +83,29 @@ sa::device xmpa2 pfet $w_pass      $l_pass      {g2    sae blb}
 
 sa::stack {
     {bar     ptap}
-    {channel {q qb} sae}
+    {channel sae}
     {row     tail}
-    {channel {dout doutb} tail x1 x2}
+    {channel tail g2 g1}
     {row     input}
-    {channel g1 g2 q qb}
+    {channel x1 x2}
     {row     latch}
-    {channel x1 x2 q qb}
+    {channel q qb}
+    {row     output}
     {bar     ptap}
     {bar     ntap}
-    {channel q qb sae}
+    {channel qb sae q}
     {row     pmos}
-    {channel {g1 x1 q dout doutb qb x2 g2} {bl blb}}
     {bar     ntap}
 }
 sa::connect
 sa::route {
-    g1    xmpa1
-    x1    xmr2
-    q     xmr0
-    sae   {}
     dout  xmop1
-    doutb xmop2
+    g1    xmpa1
+    q     xmr0
+    sae   0
     qb    xmr1
-    x2    xmr3
     g2    xmpa2
+    doutb xmop2
 }
 sa::ports {bl blb sae dout doutb vdd vss}
 sa::finish $gds
