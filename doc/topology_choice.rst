@@ -2,21 +2,21 @@
 ..  topology_choice.rst    Amplifier topology choice and its figures
 ..  ----------------------------------------------------------------------
 
-==============================
+===============================
 Sense Amplifier Topology Choice
-==============================
+===============================
 
 1. Choice
 =========
 
-``sa_latch`` is drawn as the input-isolated latch (candidate iso5 below). Two PMOS pass devices connect ``bl`` and ``blb`` to the input gates ``g1`` and ``g2`` while SAE is low and open as SAE rises, so the input devices' channel charge is drawn from the small isolated gate nodes and not from the 100 fF bitlines. The gates then follow their channels down, which keeps the input pair at a low overdrive and a high gain while the latch integrates, so the latch NMOS pair's mismatch is divided by a larger gain than in the single-tail latch. On the schematic this candidate meets every binding row that the amplifier alone can be judged on.
+``sa_latch`` is drawn as the input-isolated latch, at the sizes of candidate iso6 below. Two PMOS pass devices connect ``bl`` and ``blb`` to the input gates ``g1`` and ``g2`` while SAE is low and open as SAE rises, so the channel charge of the input pair is drawn from the small isolated gate nodes and not from the 100 fF bitlines. The gates then follow their channels down, which keeps the input pair at a low overdrive and a high gain while the latch integrates, and the mismatch of the latch pairs is divided by that gain. Only ``q`` and ``qb`` are precharged. The internal nodes ``x1`` and ``x2`` are charged through the latch NMOS pair, to about 1.0 V at tt (section 3), which saves the energy of two more precharge devices and keeps every read at full speed.
 
-The single-tail latch of the reference dissertation (*Design of a high speed and low power Sense Amplifier*, section 3.5.2) puts its input gates on the floating bitlines. Its kickback grows with input gate area (about 41 mV at tt with a 1/0.5 pair), which caps the input pair near 0.5 um2, and then the offset stays between 19 mV and 32 mV at every latch size tried. The input-isolated latch follows the proposed amplifier of the same dissertation (section 3.6).
+The single-tail latch of the reference dissertation (*Design of a high speed and low power Sense Amplifier*, section 3.5.2) puts its input gates on the floating bitlines. Its kickback grows with input gate area (41 mV at tt with a 1/0.5 pair), which caps the input pair near 0.5 um2, and its offset then stays between 17 mV and 28 mV at every latch size tried. The best single-tail candidate meets 3 of the 5 binding rows and the best isolated candidate meets all 5 on the schematic. The input-isolated latch follows the proposed amplifier of the same dissertation (section 3.6).
 
-2. Figures behind the choice
-============================
+2. Schematic figures
+====================
 
-The table below gives the schematic figures of every candidate, at tt (1.8 V, 27 C) and ss_hot (1.5 V, 125 C). Each figure is the worst value that its run printed. Offset is the sigma of 40 mismatch samples at tt. A figure past its limit is marked with an asterisk. The limits are 300 ps (delay_tt), 800 ps (delay_ss), 100 fJ (energy_tt), 50 mV (kickback) and 12 mV (offset_sigma).
+The table below gives the schematic figures of every candidate at tt (1.8 V, 27 C) and ss_hot (1.5 V, 125 C). The netlists carry the kit's junction areas for one finger but no wiring. Each figure is the worst value that its run printed, and offset is the sigma of 40 mismatch samples at tt. A figure past its limit is marked with an asterisk. The limits are 300 ps (delay_tt), 800 ps (delay_ss), 100 fJ (energy_tt), 50 mV (kickback) and 12 mV (offset_sigma). The misread and pattern rows need the read-path slice and are left out of the count. Sizes are W/L in um for each device of a pair. "x pre." says whether ``x1`` and ``x2`` have precharge devices.
 
 .. list-table::
    :header-rows: 1
@@ -28,6 +28,7 @@ The table below gives the schematic figures of every candidate, at tt (1.8 V, 27
      - Tail finger (x4)
      - Pass
      - Hold
+     - x pre.
      - delay_tt (ps)
      - delay_ss (ps)
      - energy_tt (fJ)
@@ -41,12 +42,13 @@ The table below gives the schematic figures of every candidate, at tt (1.8 V, 27
      - 0.42/0.15
      - none
      - none
-     - 289.4
-     - 509.8
-     - 82.4
-     - 41.3 / 31.3
-     - 32.4 *
-     - 4 of 5
+     - yes
+     - 309.0 *
+     - 545.5
+     - 91.9
+     - 41.2 / 30.7
+     - 27.5 *
+     - 3 of 5
    * - st2
      - 1/0.5
      - 2/0.5
@@ -54,12 +56,13 @@ The table below gives the schematic figures of every candidate, at tt (1.8 V, 27
      - 0.42/0.15
      - none
      - none
-     - 296.2
-     - 523.0
-     - 103.6 *
-     - 40.8 / 31.1
-     - 22.0 *
-     - 3 of 5
+     - yes
+     - 325.4 *
+     - 580.4
+     - 116.6 *
+     - 40.7 / 30.4
+     - 19.7 *
+     - 2 of 5
    * - st4
      - 1/0.5
      - 2/0.5
@@ -67,11 +70,12 @@ The table below gives the schematic figures of every candidate, at tt (1.8 V, 27
      - 0.42/0.5
      - none
      - none
-     - 347.1 *
-     - 624.1
-     - 104.2 *
-     - 40.2 / 30.4
-     - 20.7 *
+     - yes
+     - 380.7 *
+     - 697.8
+     - 116.1 *
+     - 40.1 / 29.3
+     - 18.1 *
      - 2 of 5
    * - st5
      - 1/0.5
@@ -80,12 +84,13 @@ The table below gives the schematic figures of every candidate, at tt (1.8 V, 27
      - 0.42/1.0
      - none
      - none
-     - 426.6 *
-     - 779.8
-     - 105.3 *
-     - 39.1 / 29.3
-     - 19.0 *
-     - 2 of 5
+     - yes
+     - 466.4 *
+     - 873.4 *
+     - 116.2 *
+     - 39.0 / 27.8
+     - 16.7 *
+     - 1 of 5
    * - iso1
      - 4/0.5
      - 2/0.5
@@ -93,12 +98,13 @@ The table below gives the schematic figures of every candidate, at tt (1.8 V, 27
      - 0.42/0.15
      - 1/0.15
      - 4/1
-     - 287.0
-     - 507.4
-     - 142.4 *
-     - 8.7 / 7.4
-     - 16.3 *
-     - 3 of 5
+     - yes
+     - 304.8 *
+     - 543.9
+     - 164.7 *
+     - 8.6 / 7.3
+     - 12.6 *
+     - 2 of 5
    * - iso2
      - 2/0.5
      - 2/0.5
@@ -106,12 +112,13 @@ The table below gives the schematic figures of every candidate, at tt (1.8 V, 27
      - 0.42/0.15
      - 1/0.15
      - 4/1
-     - 284.4
-     - 502.1
-     - 118.5 *
-     - 8.7 / 7.4
-     - 18.7 *
-     - 3 of 5
+     - yes
+     - 306.1 *
+     - 544.5
+     - 134.6 *
+     - 8.6 / 7.3
+     - 15.3 *
+     - 2 of 5
    * - iso3
      - 4/0.5
      - 4/0.5
@@ -119,12 +126,13 @@ The table below gives the schematic figures of every candidate, at tt (1.8 V, 27
      - 0.42/0.15
      - 1/0.15
      - 2/1
-     - 282.2
-     - 506.2
-     - 155.9 *
-     - 9.2 / 7.7
-     - 10.5
-     - 4 of 5
+     - yes
+     - 309.1 *
+     - 566.0
+     - 184.8 *
+     - 8.9 / 7.5
+     - 8.0
+     - 3 of 5
    * - iso4
      - 4/0.5
      - 2/0.5
@@ -132,50 +140,12 @@ The table below gives the schematic figures of every candidate, at tt (1.8 V, 27
      - 0.42/0.15
      - 2/0.15
      - none
-     - 290.1
-     - 512.5
-     - 94.5
-     - 24.5 / 20.1
-     - 6.1
-     - 5 of 5
-   * - isoc
-     - 4/0.5
-     - 4/0.5
-     - 1/0.5
-     - 0.42/0.3
-     - 1/0.15
-     - 2/1
-     - 313.5 *
-     - 569.0
-     - 155.0 *
-     - 9.3 / 7.8
-     - 10.2
-     - 3 of 5
-   * - isoe
-     - 4/0.5
-     - 4/0.5
-     - 1/0.5
-     - 0.42/0.15
-     - 1/0.15
-     - 2/1
-     - 261.9
-     - 521.0
-     - 149.0 *
-     - 9.1 / 7.8
-     - 9.9
-     - 4 of 5
-   * - isof
-     - 2/0.5
-     - 4/0.5
-     - 1/0.5
-     - 0.42/0.15
-     - 1/0.15
-     - 2/1
-     - 284.7
-     - 510.5
-     - 135.5 *
-     - 9.2 / 7.7
-     - 13.2 *
+     - yes
+     - 308.9 *
+     - 552.7
+     - 120.3 *
+     - 22.2 / 17.9
+     - 5.7
      - 3 of 5
    * - iso5
      - 4/0.5
@@ -184,48 +154,171 @@ The table below gives the schematic figures of every candidate, at tt (1.8 V, 27
      - 0.6/0.15
      - 2/0.15
      - none
-     - 273.0
-     - 479.0
-     - 93.0
-     - 24.8 / 20.3
-     - 6.2
+     - yes
+     - 288.8
+     - 508.8
+     - 119.0 *
+     - 22.4 / 18.0
+     - 5.7
+     - 4 of 5
+   * - isoc
+     - 4/0.5
+     - 4/0.5
+     - 1/0.5
+     - 0.42/0.3
+     - 1/0.15
+     - 2/1
+     - yes
+     - 345.2 *
+     - 642.6
+     - 183.1 *
+     - 9.0 / 7.6
+     - 7.7
+     - 3 of 5
+   * - isoe
+     - 4/0.5
+     - 4/0.5
+     - 1/0.5
+     - 0.42/0.15
+     - 1/0.15
+     - 2/1
+     - no
+     - 292.9
+     - none *
+     - 171.6 *
+     - 9.0 / 7.8
+     - 8.0
+     - 3 of 5
+   * - isof
+     - 2/0.5
+     - 4/0.5
+     - 1/0.5
+     - 0.42/0.15
+     - 1/0.15
+     - 2/1
+     - yes
+     - 318.0 *
+     - 581.0
+     - 158.8 *
+     - 9.0 / 7.6
+     - 10.9
+     - 3 of 5
+   * - iso6
+     - 2/0.5
+     - 1.2/0.35
+     - 0.42/0.3
+     - 0.42/0.15
+     - 1/0.15
+     - none
+     - no
+     - 198.7
+     - 337.7
+     - 68.6
+     - 11.3 / 9.2
+     - 8.9
      - 5 of 5
 
-Every candidate has four 0.42/0.15 precharge PMOS devices on ``q``, ``qb``, ``x1`` and ``x2`` except isoe, which leaves out the two on ``x1`` and ``x2``, and output inverters of 0.42/0.15 (NMOS) and 0.84/0.15 (PMOS). Sizes are W/L in um for each device of a pair. The misread and pattern rows need the read-path slice and are left out of the count for every candidate.
+Every candidate has 0.42/0.15 precharge PMOS devices and output inverters of 0.42/0.15 (NMOS) and 0.84/0.15 (PMOS). The hold capacitors of iso1 to isof are NMOS gates on ``g1`` and ``g2``. They keep the isolated gates near VDD, which made the devices behind them discharge harder and cost energy without lowering the offset. isoe drops the ``x1`` and ``x2`` precharge of iso3 and keeps the hold capacitors, and at ss_hot its outputs never reach half VDD (no figure). Without the hold capacitors (iso6) the gates fall further, the reset is complete in every cycle, and the smaller latch and input pairs take the energy below the limit.
 
-iso5 is iso4 with a wider tail and a narrower latch PMOS pair, which takes 17 ps off the tt delay to leave margin for the wiring of the layout. The hold capacitors of iso1 to isof keep the isolated gates near VDD, which made the devices behind them discharge harder and cost energy without lowering the offset.
+3. Extracted figures
+====================
 
-3. Quarter tail
-===============
-
-With three of the four tail fingers removed, the drawn sizes give 589.2 ps at ss_hot (candidate iso5q), short of the 800 ps limit, so the ``tail_quarter`` fault is expected to go uncaught on the schematic. iso3 with a quarter tail (isoq) reached 855.6 ps, but iso3 misses energy by more than half. The tail is not slowed to catch the fault.
+The drawn block at the iso6 sizes was signed off by ``signoff run signoff/sense_amp.toml`` on the extracted layout (area 124.0 um2). The table below gives its figures.
 
 .. list-table::
    :header-rows: 1
 
-   * - Candidate
-     - delay_tt (ps)
-     - delay_ss (ps)
-     - energy_tt (fJ)
-     - kickback tt / ss (mV)
-     - offset (mV)
-   * - isoq
-     - 458.4
-     - 855.6
-     - 136.3
-     - 9.0 / 7.6
-     - 9.7
-   * - iso5q
-     - 327.1
-     - 589.2
-     - 87.1
-     - 24.0 / 19.6
-     - 6.4
+   * - Row
+     - Limit
+     - Extracted
+     - Verdict
+   * - offset_sigma
+     - 12 mV
+     - 9.84 mV
+     - met
+   * - delay_tt
+     - 300 ps
+     - 294.9 ps
+     - met
+   * - delay_ss
+     - 800 ps
+     - 516.8 ps
+     - met
+   * - energy_tt
+     - 100 fJ
+     - 108.5 fJ
+     - missed, in ``signoff/pending``
+   * - kickback
+     - 50 mV
+     - 12.1 mV
+     - met
 
-4. How the figures were made
+Wiring adds about 40 fJ and 95 ps at tt to the schematic figures. ``tclsh design/sa_latch/candidates/energy_split.tcl`` reruns the extracted tt sense bench with the precharge, latch and output PMOS sources on separate supplies. It gives the split below, whose totals equal the signoff figures of both cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Precharge (fJ)
+     - Latch PMOS (fJ)
+     - Output PMOS (fJ)
+     - Other (fJ)
+     - Total (fJ)
+   * - 1
+     - 60.8
+     - 17.6
+     - 25.2
+     - -1.0
+     - 102.7
+   * - 2
+     - 64.2
+     - 18.0
+     - 25.6
+     - 0.8
+     - 108.5
+
+The precharge devices restore the losing latch node from ground and ``x1``, ``x2`` and ``tail`` from about 0 V to 1.0 V (0.99 V, 1.01 V and 0.97 V just before SAE in cycle 1, as the same script prints). The latch PMOS pair restores the winning node, which dips to 1.13 V before the latch regenerates, and the output PMOS devices charge the 5 fF load and the wiring of one output.
+
+Four resizings of the drawn block were tried to bring the energy under 100 fJ. Each was built, checked and extracted with ``signoff run signoff/sense_amp.toml --only drc,lvs,pex,spec --out build/signoff/tryN`` after the listed change to the sizes file. None meets every row, so the block stays at the iso6 sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - Change from iso6
+     - offset (mV)
+     - delay_tt (ps)
+     - energy_tt (fJ)
+   * - A
+     - latch N 0.84/0.25, latch P 0.42/0.15, output PMOS 0.63
+     - 17.2 *
+     - 277.0
+     - 97.1
+   * - B
+     - latch P 0.42/0.15, output PMOS 0.63
+     - 11.9
+     - 306.8 *
+     - 104.7 *
+   * - C
+     - input 1.6/0.5
+     - 15.9 *
+     - 312.6 *
+     - 106.2 *
+   * - E
+     - latch P 0.42/0.25
+     - 14.2 *
+     - 293.3
+     - 108.1 *
+
+4. Quarter tail
+===============
+
+With three of the four tail fingers removed (the ``tail_quarter`` fault), the schematic gives 447.9 ps at ss_hot (candidate iso6q of ``candidates.tcl``, 247.1 ps at tt) and the extracted layout 684.8 ps (the fault's own run in ``signoff run``). Both are inside the 800 ps limit, so delay_ss does not catch the fault, and it stays planted and listed in ``signoff/pending``. The tail is not slowed to catch it.
+
+5. How the figures were made
 ============================
 
-The candidate netlists are written by ``design/sa_latch/candidates/candidates.tcl``. Each figure of candidate NAME comes from one of these commands, run from the project root on the schematic netlist:
+The candidate netlists are written by ``design/sa_latch/candidates/candidates.tcl``. Each figure of candidate NAME in section 2 comes from one of these commands, run from the project root on the candidate netlist:
 
 .. code-block:: sh
 
@@ -235,4 +328,4 @@ The candidate netlists are written by ``design/sa_latch/candidates/candidates.tc
    signoff sim signoff/sense_amp.toml kickback --corner ss_hot --schematic -D netlist=design/sa_latch/candidates/NAME.spice
    signoff sim signoff/sense_amp.toml offset   --corner tt     --schematic --samples 40 -D netlist=design/sa_latch/candidates/NAME.spice
 
-``make topology`` runs all of them through ``design/sa_latch/candidates/table.tcl`` and prints the table. The figures above are from that script, run on the benches of this commit. They are schematic figures, and the extracted figures of the drawn block are in the sign-off report.
+``make topology`` runs all of them through ``design/sa_latch/candidates/table.tcl`` and prints the table, on the benches of this commit. The table also holds the quarter-tail runs isoq, iso5q and iso6q, which are not candidates.
