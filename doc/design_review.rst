@@ -9,7 +9,7 @@ Sense Amplifier Design Review Findings
 1. Findings
 ===========
 
-The table below holds the nine findings of the first design review of the plan, in the order of that review, followed by the case of the second review. Each row gives the failing case, its severity, the fix or the reason for none, and what covers it: a file, a make target or a signoff row (``sense_amp:spec:ROW``). Rows whose part comes with a later part of the project name that part.
+The table below holds the nine findings of the first design review of the plan, in the order of that review, followed by the cases of the second review (R1 to R3). Each row gives the failing case, its severity, the fix or the reason for none, and what covers it: a file, a make target or a signoff row (``sense_amp:spec:ROW``). Rows whose part comes with a later part of the project name that part.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,17 @@ The table below holds the nine findings of the first design review of the plan, 
      - The budget plans 15 minutes for faults and 48 minutes in all. This block has three faults, each a rebuilt and extracted copy.
      - The CI run's own time, read from its log.
    * - R1
-     - If no column is selected during precharge, the muxed pair ``bl``/``blb`` is cut off from both precharge stages and keeps the last write data into the next read, so the amplifier starts from a full-swing differential.
+     - If no column is selected during precharge, the muxed pair is cut off from both precharge stages and keeps the last write data. When a column is then selected, charge sharing leaves about 85 mV of old data against the developed 100 mV.
      - high
      - Part of the column mux (``sa_colmux``), not built yet. The mux's description carries the rule: exactly one column stays selected through every precharge, and ``sel`` changes only at the start of a precharge.
      - ``release1:cell:sa_colmux:precharge_select`` in ``signoff/pending``; a misread sequence with a write just before the precharge, when the slice exists.
+   * - R2
+     - The slice exposes only the muxed pair, so a bench may put the 100 fF bitline load on ``mbl`` and ``mblb``. The mux resistance is then hidden from the amplifier's kick, and the unselected column keeps only four cells' capacitance, so the misread and pattern rows can pass on a slice that fails with real bitlines.
+     - high
+     - Part of the slice (``sa_column``), not built yet. Its description carries the rule: all four column lines are exposed and loaded to 100 fF on the array side, the 100 mV is developed there, and no capacitor is placed on the muxed pair.
+     - ``release1:cell:sa_column:array_side_load`` in ``signoff/pending``.
+   * - R3
+     - When no sizing point meets every row, a tool that writes no sizes file leaves the schematic and the layout with nothing to read, so the rows that are met can't be signed off either. The extracted block already misses energy (108.5 fJ), so this case is likely.
+     - high
+     - Part of the sizing tool (``sizing/``), not built yet. Its description carries the rule: the design always builds from the committed sizes file, and an unmet search writes its best point, marked with the missed rows and their figures, beside it and exits non-zero.
+     - ``release1:tool:sizing:unmet_rows`` in ``signoff/pending``.
