@@ -279,6 +279,8 @@ Wiring adds about 40 fJ and 95 ps at tt to the schematic figures. ``tclsh design
 
 The precharge devices restore the losing latch node from ground and ``x1``, ``x2`` and ``tail`` from about 0 V to 1.0 V (0.99 V, 1.01 V and 0.97 V just before SAE in cycle 1, as the same script prints). The latch PMOS pair restores the winning node, which dips to 1.13 V before the latch regenerates, and the output PMOS devices charge the 5 fF load and the wiring of one output.
 
+Two of these figures were checked by hand. The inner nodes can rise only to VDD less the latch NMOS threshold with its body effect (about 0.75 V at 1 V source to body), so about 1.05 V against the 0.99 V to 1.01 V simulated. One output switches per read, and its node holds the 5 fF load, 1.2 fF of extracted wiring and about 0.7 fF of drain junctions, so C V² is 6.9 fF x (1.8 V)² = 22.4 fJ against the 25.2 fJ simulated, where the rest is crowbar current while ``q`` passes mid-rail.
+
 Four resizings of the drawn block were tried to bring the energy under 100 fJ. Each was built, checked and extracted with ``signoff run signoff/sense_amp.toml --only drc,lvs,pex,spec --out build/signoff/tryN`` after the listed change to the sizes file. None meets every row, so the block stays at the iso6 sizes.
 
 .. list-table::

@@ -30,9 +30,9 @@ The tests build every netlist and layout from source, run the project's own benc
 
 | Folder | Contents |
 |---|---|
-| design/sa_latch/ | schematic, symbol, sizes file, layout script, topology candidates |
+| design/sa_latch/ | schematic, symbol, sizes file, layout script; candidates/ holds the topology candidates, their table script and the energy split study |
 | layout/ | shared Magic Tcl procedures |
 | benches/ | ngspice testbenches run by signoff |
 | signoff/ | configuration, locked limits copy, pending list |
-| doc/ | topology choice, design review table |
+| doc/ | topology choice and extracted figures, design review table, read path and sizing rules for the parts still to build |
 | tests/ | bench tests (`tests/benches.test`), cases, fault patches |
