@@ -54,7 +54,7 @@ test: netlist gds test-benches
 	@$(MAKE) --no-print-directory pending
 
 test-benches: netlist
-	tclsh tests/run.tcl tests/benches.test
+	tclsh tests/run.tcl tests/table.test tests/benches.test
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -312,6 +312,8 @@ Four resizings of the drawn block were tried to bring the energy under 100 fJ. E
      - 293.3
      - 108.1 *
 
+Two layouts were also tried at the iso6 sizes. The committed one runs every track only as far as the pins it joins and carries 5.1 fF and 5.0 fF of wiring on ``q`` and ``qb``, against 9.8 fF and 9.5 fF on a first layout drawn for the larger devices of iso5. A second layout, built in a scratch copy and not kept, moved the SAE trunks to metal4 at the cell edges, kept a free track between ``q`` and ``qb`` and reordered the PMOS row. It halved the coupling of ``q`` and ``qb`` to SAE but left their mutual coupling at 1.1 fF, which the free track changed by only 0.15 fF, and gave 104.3 fJ and 104.4 fJ with 302 ps on its heavier side, so it missed delay_tt instead. Scaling couplings in a copy of the extracted netlist showed about 6 fJ for each fF between SAE and ``g1`` or ``g2`` and 4 fJ to 7 fJ for each fF between an output and ``q`` or a gate node, so each move that helped ``q`` cost energy elsewhere. energy_tt stays open in ``signoff/pending`` at 108.5 fJ.
+
 4. Quarter tail
 ===============
 

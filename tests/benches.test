@@ -75,6 +75,20 @@ test sense-missing "a missing netlist gives no delay" -body {
     list [has_figure $text sense delay_ps] [regexp {there is no file} $text]
 } -result {0 1}
 
+# The split supplies must add up to the sense bench's own energies.
+test energy-split-sum "the energy split adds up to energy_fj" -body {
+    set text [simulate sense tt energy_sum]
+    lassign [figure $text sense energy_fj] low high
+    set split [exec tclsh design/sa_latch/candidates/energy_split.tcl]
+    set totals {}
+    foreach cycle {1 2} {
+        regexp -line "^$cycle\\s.*\\s(\\S+)\$" $split -> total
+        lappend totals $total
+    }
+    lassign [lsort -real $totals] least most
+    list [expr {abs($least - $low) < 0.2}] [expr {abs($most - $high) < 0.2}]
+} -result {1 1}
+
 # ----------------------------------------------------------------------
 # Planted faults
 # ----------------------------------------------------------------------

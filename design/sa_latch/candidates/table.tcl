@@ -16,10 +16,21 @@ if {[llength $argv]} {
 
 proc worst {text figure} {
     set number {-?[0-9]+(?:\.[0-9]+)?(?:e[-+]?[0-9]+)?}
-    if {![regexp "$figure=($number)(?:\\.\\.($number))?" $text -> low high]} {
+    if {![regexp "(?:^|\[ ,:\])$figure=($number)(?:\\.\\.($number))?(?:,|\$|\\s)" $text -> low high]} {
         return none
     }
     format %.1f [expr {$high eq "" ? $low : $high}]
+}
+
+# Sigma of a mismatch run, or void:N where N runs gave no value
+proc offset_sigma {text samples} {
+    if {[regexp {row offset_sigma, \w+ on the schematic: ([0-9.]+)} $text -> sigma]} {
+        return [format %.1f $sigma]
+    }
+    if {[regexp "(\\d+) of $samples runs gave no value" $text -> voided]} {
+        return void:$voided
+    }
+    error "no offset sigma in: $text"
 }
 
 proc simulate {name bench corner args} {
@@ -32,25 +43,21 @@ proc simulate {name bench corner args} {
     return $text
 }
 
-puts [format "%-6s %9s %9s %9s %9s %9s %9s" candidate delay_tt delay_ss energy_tt kick_tt kick_ss offset]
-foreach name $names {
-    foreach corner {tt ss_hot} {
-        set text [simulate $name sense $corner]
-        dict set figures delay_$corner [worst $text delay_ps]
-        dict set figures energy_$corner [worst $text energy_fj]
-        set text [simulate $name kickback $corner]
-        dict set figures kick_$corner [worst $text kickback_mv]
+# Table, when run as a script and not sourced by the tests
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    puts [format "%-6s %9s %9s %9s %9s %9s %9s" candidate delay_tt delay_ss energy_tt kick_tt kick_ss offset]
+    foreach name $names {
+        foreach corner {tt ss_hot} {
+            set text [simulate $name sense $corner]
+            dict set figures delay_$corner [worst $text delay_ps]
+            dict set figures energy_$corner [worst $text energy_fj]
+            set text [simulate $name kickback $corner]
+            dict set figures kick_$corner [worst $text kickback_mv]
+        }
+        dict set figures offset [offset_sigma [simulate $name offset tt --samples 40] 40]
+        puts [format "%-6s %9s %9s %9s %9s %9s %9s" $name \
+                  [dict get $figures delay_tt] [dict get $figures delay_ss_hot] \
+                  [dict get $figures energy_tt] [dict get $figures kick_tt] \
+                  [dict get $figures kick_ss_hot] [dict get $figures offset]]
     }
-    set text [simulate $name offset tt --samples 40]
-    if {[regexp {row offset_sigma, \w+ on the schematic: ([0-9.]+)} $text -> sigma]} {
-        dict set figures offset $sigma
-    } elseif {[regexp {(\d+) of 40 runs gave no value} $text -> voided]} {
-        dict set figures offset "void:$voided"
-    } else {
-        error "offset of $name not read: $text"
-    }
-    puts [format "%-6s %9s %9s %9s %9s %9s %9s" $name \
-              [dict get $figures delay_tt] [dict get $figures delay_ss_hot] \
-              [dict get $figures energy_tt] [dict get $figures kick_tt] \
-              [dict get $figures kick_ss_hot] [dict get $figures offset]]
 }
