@@ -12,7 +12,7 @@ The tests build every netlist and layout from source, run the project's own benc
 
     make test
 
-`.ci/run` installs what CI needs (Debian `tcl`, `tcllib`) and runs `make test`.
+`.ci/run` installs what CI needs (the Debian packages `tcl`, `tcllib`, `make` and `patch`) and runs `make test`.
 
 ## Tools
 
