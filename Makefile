@@ -53,7 +53,7 @@ test: netlist gds test-benches
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 
-test-benches: netlist
+test-benches: netlist gds
 	tclsh tests/run.tcl tests/table.test tests/benches.test
 
 pending:

@@ -78,8 +78,17 @@ set supplies "xdut bl blb sae dout doutb vamp 0 vpre vlat vout sa_latch
 vpre vpre 0 {vdd}
 vlat vlat 0 {vdd}
 vout vout 0 {vdd}"
+# Cycle windows as the sense bench's own energy measures give them
+set windows {}
+foreach cycle {1 2} {
+    if {![regexp "meas tran q_cyc$cycle integ i\\(vamp\\) from=(\\S+) to=(\\S+)" $deck -> start stop]} {
+        error "no energy window of cycle $cycle in $folder/run.sp"
+    }
+    lappend windows $cycle $start $stop
+}
+
 set measures {}
-foreach {cycle start stop} {1 2.6n 5.2n 2 5.2n 7.8n} {
+foreach {cycle start stop} $windows {
     foreach supply {vpre vlat vout vamp} {
         append measures "meas tran q_${supply}_$cycle integ i($supply) from=$start to=$stop\n"
         append measures "let e_${supply}_$cycle = -q_${supply}_$cycle * vs * 1e15\n"
@@ -88,11 +97,13 @@ foreach {cycle start stop} {1 2.6n 5.2n 2 5.2n 7.8n} {
     append measures " output \$&e_vout_$cycle other \$&e_vamp_$cycle\n"
 }
 
-# Nodes of cycle 1, just before SAE rises and while the latch resolves
-append measures "meas tran v_x1 find v(xdut.x1) at=4.05n\n"
-append measures "meas tran v_x2 find v(xdut.x2) at=4.05n\n"
-append measures "meas tran v_tail find v(xdut.tail) at=4.05n\n"
-append measures "meas tran v_qb min v(xdut.qb) from=4.1n to=5.0n\n"
+# Nodes of cycle 1, 50 ps before SAE crosses half VDD and while the latch resolves
+append measures "let t_before = t_sae1 - 50p\n"
+append measures "let t_after = t_sae1 + 900p\n"
+append measures "meas tran v_x1 find v(xdut.x1) at=\$&t_before\n"
+append measures "meas tran v_x2 find v(xdut.x2) at=\$&t_before\n"
+append measures "meas tran v_tail find v(xdut.tail) at=\$&t_before\n"
+append measures "meas tran v_qb min v(xdut.qb) from=\$&t_sae1 to=\$&t_after\n"
 append measures "echo nodes_v x1 \$&v_x1 x2 \$&v_x2 tail \$&v_tail qb_min \$&v_qb\n"
 append measures .endc
 if {[string first $instance $deck] < 0} {
