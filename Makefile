@@ -42,19 +42,25 @@ build/gds/%.gds: design/$$*/$$*_layout.tcl design/$$*/$$*.sizes.tcl layout/sa_la
 	  || { tail -40 layout.out; exit 1; }
 	test -s $@
 
+# The specification table is printed whatever the verdict, and a run
+# that left no table fails.
+TABLE := build/signoff/sense_amp/spec/table.md
+
 signoff: netlist gds
-	signoff run $(CONFIG)
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	  echo; echo "Specification table ($(TABLE)):"; \
+	  cat $(TABLE) || status=1; exit $$status
 
 # ----------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------
 
 test: netlist gds test-benches
-	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 
 test-benches: netlist gds
-	tclsh tests/run.tcl tests/table.test tests/benches.test
+	tclsh tests/run.tcl tests/table.test tests/benches.test tests/offset.test
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -6,22 +6,17 @@
 .param dvin=0.1
 
 * Cycle 1 reads blb low and cycle 2 reads bl low.  Both lines float from
-* 100 ps before SAE.  Each line is compared with its own value at the start
-* of the SAE edge, over the window in which SAE is high.
+* before SAE.  Each line is compared with its own value at the start of
+* the SAE edge, over the whole window in which SAE is high.
 .include lines.inc
 
-xdut bl blb sae dout doutb vamp 0 sa_latch
-vamp vamp 0 {vdd}
-cdout dout 0 5f
-cdoutb doutb 0 5f
-
-.tran 2p 7.8n
+.tran 2p {3*tcyc}
 
 .control
 run
-let cyc = 2.6e-9
-let start = 1.5e-9
-let stop = 2.5e-9
+let cyc = v(t_cyc)[0]
+let start = v(t_pre)[0]
+let stop = start + v(t_sae)[0]
 
 * Cycle 1
 let t0 = cyc + start
@@ -63,5 +58,13 @@ echo kick_down_mv = $&down1
 echo kick_down_mv = $&down2
 echo kickback_mv = $&kick1
 echo kickback_mv = $&kick2
+
+* Conditions the run had
+let cbl_ff = @cbl[c] * 1e15
+let cblb_ff = @cblb[c] * 1e15
+let window_ps = (stop - start) * 1e12
+echo cbl_ff = $&cbl_ff
+echo cbl_ff = $&cblb_ff
+echo window_ps = $&window_ps
 .endc
 .end

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# benches.test    Tests of the offset, kickback and sense benches
+# benches.test    Tests of the sense, kickback and standby benches
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lib.tcl]
@@ -7,7 +7,6 @@ namespace import ::tcltest::*
 configure -verbose {pass error}
 
 set single design/sa_latch/candidates/st1.spice
-set skewed tests/cases/sa_latch_skewed.spice
 
 # ----------------------------------------------------------------------
 # Kickback
@@ -33,25 +32,6 @@ test kickback-up "kickback_mv takes an upward excursion" -body {
     lassign [figure $text kickback kickback_mv] kick_low kick_high
     list [expr {$up_low > $down_high}] [expr {abs($kick_high - $up_high) < 0.01}]
 } -result {1 1}
-
-# ----------------------------------------------------------------------
-# Offset
-# ----------------------------------------------------------------------
-
-# xmi2 is a quarter narrower, so every sample flips near -35 mV.  A
-# swapped sign or a bisection that stops at a range end shows here.
-test offset-known "a known offset is found with its sign" -body {
-    set text [simulate offset tt offset_known --schematic --samples 3 -D netlist=$skewed]
-    lassign [figure $text offset offset_mv] low high
-    list [expr {$low > -60 && $high < -20}]
-} -result {1}
-
-test offset-narrow "a range short of the offset prints nothing" -body {
-    set text [simulate offset tt offset_narrow --schematic --samples 3 -D netlist=$skewed \
-                  --at vlo=-0.02 --at vhi=0.02]
-    list [has_figure $text offset d_lo] [has_figure $text offset offset_mv] \
-        [regexp {row offset_sigma, not measured: 3 of 3 runs gave no value} $text]
-} -result {1 0 1}
 
 # ----------------------------------------------------------------------
 # Sense
@@ -92,15 +72,6 @@ test energy-split-sum "the energy split adds up to energy_fj" -body {
 # ----------------------------------------------------------------------
 # Planted faults
 # ----------------------------------------------------------------------
-
-# q is shorted to its neighbour in the layout, so no read is ever decided
-# and no sample may give an offset.
-test offset-latch-short "the offset bench fails on the latch_short copy" -body {
-    set copy [faulty_copy latch_short {netlist gds}]
-    set text [exec_in $copy simulate offset tt offset_short --samples 3]
-    list [has_figure $text offset offset_mv] \
-        [regexp {row offset_sigma, not measured: 3 of 3 runs gave no value} $text]
-} -result {0 1}
 
 # A quarter tail must slow the ss read, never crash it.
 test tail-quarter-log "the tail_quarter copy simulates with no ngspice error" -body {
