@@ -10,10 +10,22 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG   := signoff/sense_amp.toml
 
+SIZES    := $(foreach cell,$(CELLS),design/$(cell)/$(cell).sizes.tcl)
+CHECKED  := $(CELLS:%=build/checks/%.sizes)
+RAW      := $(CELLS:%=build/xschem/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+RULES    := checks/device_rules.tcl
 
-.PHONY: all netlist gds signoff test test-benches pending topology clean
+# xschem needs a writable HOME with a .xschem folder and Magic crashes
+# without a HOME, so both always run with a private one and an empty,
+# missing or read-only HOME of the user does not matter.
+TOOL_HOME := $(CURDIR)/build/home
+
+# Outputs of one cell, removed whenever an input of it is refused
+outputs = build/checks/$(1).sizes build/xschem/$(1).spice build/netlist/$(1).spice build/gds/$(1).gds
+
+.PHONY: all netlist gds signoff test test-benches mutants pending topology clean
 
 # ----------------------------------------------------------------------
 # Main job
@@ -25,19 +37,57 @@ netlist: $(NETLISTS)
 
 gds: $(LAYOUTS)
 
+# ----------------------------------------------------------------------
+# Guarded inputs
+# ----------------------------------------------------------------------
+
+# These rules run only for a missing sizes file or kit file, which would
+# otherwise let make keep a stale build.  The existence test keeps make -B
+# from firing them on files that are present.
+$(SIZES):
+	@test -f $@ || { echo "make: sizes file $@ is missing, so $(notdir $(@D)) is not built and its stale netlist and GDS are removed" >&2; \
+	  rm -f $(call outputs,$(notdir $(@D))); exit 1; }
+
+$(XSCHEMRC) $(MAGICRC):
+	@test -f $@ || { echo "make: kit $(PDK) is not installed under $(PDK_ROOT) (no $@), so no cell is built and the stale netlists and GDS are removed; set PDK_ROOT and PDK" >&2; \
+	  rm -f $(foreach cell,$(CELLS),$(call outputs,$(cell))); exit 1; }
+
 .SECONDEXPANSION:
 
-build/netlist/%.spice: design/$$*/$$*.sch design/$$*/$$*.sizes.tcl
-	@mkdir -p build/netlist build/xschem/$* $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_subckt 1; source design/$*/$*.sizes.tcl' \
-	  -o build/xschem/$* design/$*/$*.sch
-	test -s build/xschem/$*/$*.spice
-	cp build/xschem/$*/$*.spice $@
+# Sizes against the schematic and the kit minimums
+$(CHECKED): build/checks/%.sizes: design/$$*/$$*.sizes.tcl design/$$*/$$*.sch checks/check_sizes.tcl $(RULES)
+	@rm -f $@
+	@mkdir -p $(@D)
+	tclsh checks/check_sizes.tcl design/$*/$*.sizes.tcl design/$*/$*.sch \
+	  || { rm -f $(call outputs,$*); exit 1; }
+	@touch $@
 
-build/gds/%.gds: design/$$*/$$*_layout.tcl design/$$*/$$*.sizes.tcl layout/sa_layout.tcl
-	@mkdir -p build/gds build/magic/$*
-	cd build/magic/$* && CELL=$* ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC) \
+# ----------------------------------------------------------------------
+# Netlist and layout
+# ----------------------------------------------------------------------
+
+# Raw xschem netlist, with a private HOME
+$(RAW): build/xschem/%.spice: design/$$*/$$*.sch design/$$*/$$*.sizes.tcl build/checks/%.sizes | $(XSCHEMRC)
+	@rm -f $@ build/netlist/$*.spice
+	@mkdir -p $(@D) $(TOOL_HOME)/.xschem
+	HOME=$(TOOL_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_subckt 1; source design/$*/$*.sizes.tcl' \
+	  -o $(@D) design/$*/$*.sch
+	@test -s $@ || { echo "make: xschem wrote no $@" >&2; exit 1; }
+
+# Checked netlist
+$(NETLISTS): build/netlist/%.spice: build/xschem/%.spice checks/check_netlist.tcl $(RULES)
+	@rm -f $@
+	@mkdir -p $(@D)
+	tclsh checks/check_netlist.tcl $<
+	cp $< $@
+
+# Layout, whose devices sa::device checks as it draws them
+$(LAYOUTS): build/gds/%.gds: design/$$*/$$*_layout.tcl design/$$*/$$*.sizes.tcl build/checks/%.sizes \
+		layout/sa_layout.tcl $(RULES) | $(MAGICRC)
+	@rm -f $@
+	@mkdir -p build/gds build/magic/$* $(TOOL_HOME)
+	cd build/magic/$* && HOME=$(TOOL_HOME) CELL=$* ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/design/$*/$*_layout.tcl < /dev/null > layout.out 2>&1 \
 	  || { tail -40 layout.out; exit 1; }
 	test -s $@
@@ -60,7 +110,10 @@ test: netlist gds test-benches
 	@$(MAKE) --no-print-directory pending
 
 test-benches: netlist gds
-	tclsh tests/run.tcl tests/table.test tests/benches.test tests/offset.test
+	tclsh tests/run.tcl tests/table.test tests/benches.test tests/offset.test tests/build.test
+
+mutants: netlist gds
+	tclsh tests/mutants/run.tcl
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -9,7 +9,7 @@ Sense Amplifier Design Review Findings
 1. Findings
 ===========
 
-The table below holds the nine findings of the first design review of the plan, in the order of that review, followed by the cases of the second review (R1 to R3). Each row gives the failing case, its severity, the fix or the reason for none, and what covers it: a file, a make target or a signoff row (``sense_amp:spec:ROW``). Rows whose part comes with a later part of the project name that part.
+The table below holds the nine findings of the first design review of the plan, in the order of that review, the cases of the second review (R1 to R3), and findings 10 to 22 of the review of the first sign-off and of the plan changes it caused. Each row gives the failing case, its severity, the fix or the reason for none, and what covers it: a file, a make target or a signoff row (``sense_amp:spec:ROW``). Rows whose part comes with a later part of the project name that part.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +48,8 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 6
      - A bisection that moves one bound per step returns a range end when the decision never flips, so shorted outputs give sigma 0 and pass.
      - medium
-     - The offset bench decides both ends of its range first and prints nothing when they agree, decides on ``dout`` - ``doutb``, prints nothing when any read is undecided (less than 0.8 VDD apart 8 ns after SAE), and takes 12 steps over ±200 mV.
-     - ``tests/benches.test`` cases offset-known, offset-narrow and offset-latch-short; ``sense_amp:spec:offset_sigma``.
+     - The offset bench decides both ends of its range first and prints nothing unless the lower end reads low and the upper end reads high. It decides on ``dout`` - ``doutb`` (more than 0.8 VDD apart at the end of the 1 ns SAE window) and takes 12 steps over ±200 mV. A read that is undecided moves the two edges apart and shows as a dead band, never as an offset.
+     - ``tests/offset.test`` cases offset-known, offset-narrow, offset-half-swing and offset-latch-short; ``sense_amp:spec:offset_sigma``.
    * - 7
      - One Pelgrom coefficient per device type misses short devices by up to 2.4 times.
      - medium
@@ -76,7 +76,105 @@ The table below holds the nine findings of the first design review of the plan, 
      - Part of the slice (``sa_column``), not built yet. Its description carries the rule: all four column lines are exposed and loaded to 100 fF on the array side, the 100 mV is developed there, and no capacitor is placed on the muxed pair.
      - ``release1:cell:sa_column:array_side_load`` in ``signoff/pending``.
    * - R3
-     - When no sizing point meets every row, a tool that writes no sizes file leaves the schematic and the layout with nothing to read, so the rows that are met can't be signed off either. The extracted block already misses energy (108.5 fJ), so this case is likely.
+     - When no sizing point meets every row, a tool that writes no sizes file leaves the schematic and the layout with nothing to read, so the rows that are met can't be signed off either. The extracted block already misses energy (108.3 fJ on RC extraction), so this case is likely.
      - high
      - Part of the sizing tool (``sizing/``), not built yet. Its description carries the rule: the design always builds from the committed sizes file, and an unmet search writes its best point, marked with the missed rows and their figures, beside it and exits non-zero.
      - ``release1:tool:sizing:unmet_rows`` in ``signoff/pending``.
+   * - 10
+     - C-only extraction signed off delay_tt at 290.3 ps and 294.9 ps, and RC extraction of the same layout gives 305.1 ps and 310.8 ps against 300 ps.
+     - high
+     - Every cell is extracted with wire resistance (``parasitics = "rc"`` in the locked limits). delay_tt is open in ``signoff/pending`` with its RC figure, 310.8 ps, until the redrawn layout at the bit cell pitch removes the wiring that costs it.
+     - ``sense_amp:spec:delay_tt`` on the RC netlists of ``signoff run``.
+   * - 11
+     - The tracks of the first layout are not mirrored. ``x1`` carries 38% more capacitance than ``x2`` (about +23 mV of offset) and the ``q`` and ``qb`` couplings cancel it by chance (about -22 mV).
+     - high
+     - Part of the redrawn layout, not built yet: mirrored routing of every matched pair, pairs placed so that the mirror maps A onto B, and an own symmetry check that prints the nominal offset beside it.
+     - ``release1:check:symmetry`` and ``release1:cell:sa_latch_pitch`` in ``signoff/pending``.
+   * - 12
+     - The first layout is 9.5 um wide, about twice the 4.4 um pitch of two logic-rule 6T columns.
+     - high
+     - Part of the bit cell and the redrawn layout, not built yet. The cell is drawn first, as narrow as the rules allow, and the amplifier is redrawn in rows at most two cell widths wide.
+     - ``release1:cell:sram_6t`` and ``release1:cell:sa_latch_pitch`` in ``signoff/pending``; a width bound in the configuration with the redrawn layout.
+   * - 13
+     - The schematic gives 206 ps and 65 fJ where the RC-extracted layout gives 311 ps and 108 fJ, so hand figures from the devices alone cannot land within a factor of 1.5.
+     - medium
+     - Part of the sizing tool, not built yet. Its hand figures carry a per-net wiring capacitance from the last extraction and the wire resistance or a written margin for it.
+     - ``release1:tool:hand_vs_extracted`` in ``signoff/pending``.
+   * - 14
+     - At 1.2 V the RC-extracted layout finds no ``doutb`` edge inside the 1 ns SAE window at tt, a read at 6 mV resolves only after about 20 ns, and the offset bench voided all 80 low-supply samples.
+     - medium
+     - The offset bench now decides every read at the end of the read cycle's own 1 ns SAE window and bisects the two decision edges apart once a read is undecided, so a slow amplifier gives a wide dead band and a figure instead of a void. At ff_cold and 1.2 V every sample now gives a figure, with a dead band of 71 mV to 101 mV. At ss_hot and 1.2 V neither end of the ±200 mV range decides within the window (a 200 mV read takes 1.21 ns), so that row still has no figure. Holding the 1.2 V read inside the window is left to the redrawn layout.
+     - ``tests/offset.test`` cases at 1.2 V and with a wide dead band; the stretch row offset_low_vdd at ss_hot and ff_cold.
+   * - 15
+     - The CI seeds give an offset sigma of 9.85 mV, a new seed gives 13.6 mV on 40 samples, and 200 samples give 11.33 mV, so a fresh 40-sample draw misses 12 mV about one time in four.
+     - high
+     - A review draw (new seed, and 200 samples) is run at every review and recorded with its command. The offset margin stays open until 500 samples show it.
+     - The review draws in section 3 of the topology choice; ``release1:mc:offset_margin`` and ``release1:mc:samples_500`` in ``signoff/pending``.
+   * - 16
+     - ``set w_input 2.0x`` netlists as ``W=2.0x`` and simulates as 2.0, a deleted sizes file keeps the stale build, a missing kit fails with no message, and an empty HOME fails for a user who is not root.
+     - medium
+     - The build checks the sizes file against the schematic before netlisting, every drawn device in the layout and every W and L of the netlist. A missing, non-numeric or sub-minimum size, a missing sizes file or kit each stop the build with a message naming the file and the rule, and leave no stale netlist or layout. xschem gets a private HOME under ``build/`` when HOME is empty or unwritable.
+     - ``tests/build.test``.
+   * - 17
+     - 200 fF bitlines halve the kickback and ``make test`` passes under a row that says 100 fF.
+     - medium
+     - The bench conditions are typed once, in ``spec/sense_amp.spec``, which every deck includes. Each bench reads its loads back from its own capacitor instances and prints them, and project rows hold them to the specification's values, so the specification table shows what every run had.
+     - The rows cond_sense_bitline, cond_sense_load and cond_kickback_bitline of ``signoff run``; ``tests/benches.test`` cases sense-conditions, kickback-late and sense-energy-hand; the bench mutants of section 2.
+   * - 18
+     - With the output inverters below the input and tail rows at the pitch-matched width, ``q`` and ``qb`` each gain about 7 um of track, about 14 ps, for about 325 ps.
+     - high
+     - Part of the redrawn layout, not built yet. The output inverters sit beside the latch rows and the redrawn block is timed on RC before it lands.
+     - ``sense_amp:spec:delay_tt`` on RC; ``release1:cell:sa_latch_pitch`` in ``signoff/pending``.
+   * - 19
+     - Bisecting each edge from the range ends costs 26 transients a sample against 14, and would put CI near 60 minutes on 2 cores.
+     - medium
+     - One shared bisection runs while every read decides and splits into two edges only at the first undecided read. Each transient ends at the decision time, 1 ns after SAE, where it ran to 9.5 ns before. A decided amplifier costs 14 transients, as before. The extracted amplifier has a dead band of 6 mV to 12 mV at tt, splits within its first few reads and costs 21 to 25 transients, but each sample takes 3.4 s to 4.4 s against 5.4 s with the old deck.
+     - ``tests/offset.test`` case offset-transients (a decided amplifier costs at most 14 transients); the CI time of the closing note.
+   * - 20
+     - An offset bench that decides 8 ns after SAE, and a failure probability taken from the mean of the two edges, print P = 5.7e-7 for an amplifier that misreads every read of one polarity at 1.2 V.
+     - high
+     - The offset bench decides within the SAE window and prints the dead band beside the offset. The study that fits each edge on its own comes with the failure probability study.
+     - ``tests/offset.test``; ``release1:study:failure_probability`` in ``signoff/pending``.
+   * - 21
+     - A symmetry check that compares both members of a pair against the same third net fails a correctly mirrored layout by about 0.18 fF, and an ABBA row cannot be mirrored onto itself.
+     - high
+     - Part of the symmetry check and the redrawn layout, not built yet. The check compares one member's coupling to a net with the other member's coupling to that net's mirror partner, and the pairs are placed ABAB over BABA.
+     - ``release1:check:symmetry`` in ``signoff/pending``, with a mirrored planted case that must pass.
+   * - 22
+     - signoff renumbers devices, so a redrawn layout is a new draw of the seeded mismatch, and a met offset row can fail CI about one time in four.
+     - high
+     - Every layout or size change is shown by 200 samples on a new seed, with sigma at most 11.0 mV so that the 95% upper bound stays at or under 12 mV.
+     - The 200-sample draws in section 3 of the topology choice and in each later layout change.
+
+2. Bench mutants
+================
+
+Twelve one-line mutants of the benches were run at the review of the first sign-off. Five were caught by a bench test, two only because delay_tt sits near its limit, and five by nothing. The seven that were not caught by a test now each have one, and each is kept as a patch under ``tests/mutants/``. ``tclsh tests/mutants/run.tcl`` applies each patch to a copy of the project and runs the tests that its header names. The table below gives the result of that run on this commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mutant
+     - Change
+     - Caught by
+   * - sense_threshold
+     - delay threshold 50% moved to 90% of VDD
+     - sense-conditions (``cross_vdd``)
+   * - sae_edge
+     - SAE edge 50 ps moved to 200 ps, 10% to 90%
+     - sense-conditions (``sae_edge_ps``)
+   * - dout_load
+     - ``dout`` load 5 fF moved to 0.5 fF
+     - sense-conditions, sense-energy-hand
+   * - kickback_window
+     - kickback window cut to the first 100 ps of SAE
+     - kickback-late
+   * - offset_threshold
+     - decision threshold 0.8 VDD moved to 0.08 VDD
+     - offset-half-swing, offset-dead-band, offset-edges
+   * - bitline_load
+     - ``bl`` capacitance 100 fF moved to 200 fF
+     - kickback-late, sense-conditions
+   * - standby_sae
+     - SAE held high in standby
+     - standby-levels

@@ -2,6 +2,8 @@
 # sa_layout.tcl    Shared layout procedures of the sense amplifier
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] .. checks device_rules.tcl]
+
 namespace eval sa {
     variable grid          0.005
     variable ring_width    0.29
@@ -20,6 +22,7 @@ namespace eval sa {
     variable pad_half      0.13
 
     variable device
+    variable sizes_file {}
     variable generated 0
     variable rows     [dict create]
     variable row      {}
@@ -94,6 +97,12 @@ proc sa::extent {layer} {
 # Devices and rows
 # ----------------------------------------------------------------------
 
+# Source the sizes file of the cell into the global namespace
+proc sa::sizes {path} {
+    variable sizes_file $path
+    uplevel #0 [list source $path]
+}
+
 proc sa::begin {cell} {
     variable cell_name $cell
     drc off
@@ -118,6 +127,15 @@ proc sa::device {name type width length nets} {
     variable row
     variable device
     variable generated
+    variable sizes_file
+
+    # Magic would redraw a device below the kit minimum at the minimum
+    foreach parameter {W L} value [list $width $length] {
+        set problem [device_rules::problem sky130_fd_pr__${type}_01v8 $parameter $value]
+        if {$problem ne ""} {
+            error "$sizes_file: layout device $name (sky130_fd_pr__${type}_01v8): $problem"
+        }
+    }
 
     set up [expr {[dict get $rows $row side] eq "up"}]
 

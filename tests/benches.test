@@ -33,6 +33,16 @@ test kickback-up "kickback_mv takes an upward excursion" -body {
     list [expr {$up_low > $down_high}] [expr {abs($kick_high - $up_high) < 0.01}]
 } -result {1 1}
 
+# A stand-in steps both lines up through 10 fF about 430 ps after SAE, so
+# the whole SAE window and the 100 fF lines are both seen.  By charge
+# sharing the step is 1.8 V x 10/(10 + 100) = 163.6 mV; 200 fF lines
+# would give 86 mV and a window of 100 ps nothing.
+test kickback-late "a late kick on 100 fF lines matches charge sharing" -body {
+    set text [simulate kickback tt kick_late --schematic -D netlist=tests/cases/sa_latch_late_kick.spice]
+    list [near $text kickback kickback_mv 163.6 5] [near $text kickback window_ps 1000 1] \
+        [near $text kickback cbl_ff 100 0.01]
+} -result {1 1 1}
+
 # ----------------------------------------------------------------------
 # Sense
 # ----------------------------------------------------------------------
@@ -43,6 +53,24 @@ test sense-both "delay_ps and energy_fj are printed for both reads" -body {
     list [has_figure $text sense t_dout] [has_figure $text sense t_doutb] \
         [regexp {delay_ps=} $line] [regexp {energy_fj=} $line]
 } -result {1 1 1 1}
+
+# The delay is timed between 50% crossings, on an SAE edge of 50 ps from
+# 10% to 90%, with 100 mV on 100 fF lines and 5 fF on each output.
+test sense-conditions "the sense bench runs at the conditions of the specification" -body {
+    set text [simulate sense tt sense_conditions --schematic]
+    list [near $text sense cross_vdd 0.5 0.001] [near $text sense sae_edge_ps 50 0.5] \
+        [near $text sense dvin_mv 100 0.5] [near $text sense cbl_ff 100 0.01] \
+        [near $text sense cload_ff 5 0.001]
+} -result {1 1 1 1 1}
+
+# Both outputs of a stand-in follow SAE through two small inverters, so
+# each charges once a cycle: 5 fF of load and about 3.7 fF of gates and
+# junctions, 2 x 8.7 fF x (1.8 V)^2 = 56 fJ.  A 0.5 fF load gives about
+# 27 fJ and a halved energy 26 fJ.
+test sense-energy-hand "the energy of a known load matches C V^2" -body {
+    set text [simulate sense tt sense_buffer --schematic -D netlist=tests/cases/sa_latch_buffer.spice]
+    near $text sense energy_fj 56 14
+} -result 1
 
 # A netlist that is garbled or missing gives no figure and a failed run.
 test sense-garbled "a garbled netlist gives no delay" -body {
@@ -55,19 +83,33 @@ test sense-missing "a missing netlist gives no delay" -body {
     list [has_figure $text sense delay_ps] [regexp {there is no file} $text]
 } -result {0 1}
 
-# The split supplies must add up to the sense bench's own energies.
-test energy-split-sum "the energy split adds up to energy_fj" -body {
+# The three PMOS groups must draw nearly all of the sense bench's own
+# energy.  The rest (well and junction charge) was -1.0 and 0.8 fJ.
+test energy-split-sum "the energy split accounts for energy_fj" -body {
     set text [simulate sense tt energy_sum]
     lassign [figure $text sense energy_fj] low high
     set split [exec tclsh design/sa_latch/candidates/energy_split.tcl]
     set totals {}
+    set rest 0
     foreach cycle {1 2} {
-        regexp -line "^$cycle\\s.*\\s(\\S+)\$" $split -> total
+        regexp -line "^$cycle\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\$" $split -> \
+            precharge latch output other total
         lappend totals $total
+        set rest [expr {max($rest, abs($other))}]
     }
     lassign [lsort -real $totals] least most
-    list [expr {abs($least - $low) < 0.2}] [expr {abs($most - $high) < 0.2}]
-} -result {1 1}
+    list [expr {abs($least - $low) < 0.2}] [expr {abs($most - $high) < 0.2}] [expr {$rest < 2}]
+} -result {1 1 1}
+
+# ----------------------------------------------------------------------
+# Standby
+# ----------------------------------------------------------------------
+
+test standby-levels "standby holds SAE and both outputs low and the lines at VDD" -body {
+    set text [simulate standby tt standby_levels]
+    lassign [figure $text standby out_vdd] low high
+    list [near $text standby sae_vdd 0 0.001] [expr {$high < 0.05}] [near $text standby bl_vdd 1 0.001]
+} -result {1 1 1}
 
 # ----------------------------------------------------------------------
 # Planted faults

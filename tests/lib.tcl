@@ -34,6 +34,12 @@ proc figure {text bench name} {
     list $low $high
 }
 
+# Both ends of a figure within a tolerance of a target
+proc near {text bench name target tolerance} {
+    lassign [figure $text $bench $name] low high
+    expr {abs($low - $target) <= $tolerance && abs($high - $target) <= $tolerance}
+}
+
 proc has_figure {text bench name} {
     expr {![catch {figure $text $bench $name}]}
 }

@@ -10,7 +10,7 @@ file delete -force $gds
 if {[catch {
 
 source $root/layout/sa_layout.tcl
-source $root/design/$cell/$cell.sizes.tcl
+sa::sizes $root/design/$cell/$cell.sizes.tcl
 
 set w_input_unit [expr {$w_input / 2.0}]
 set w_latch_unit [expr {$w_latch_n / 2.0}]

@@ -4,9 +4,10 @@
 # ----------------------------------------------------------------------
 # Run from the project root after make netlist gds.  Runs the sense bench
 # once at tt on the extracted layout through signoff, then reruns its
-# deck with the precharge, latch and output PMOS sources each on their
-# own supply, and prints the energy of cycles 1 and 2 drawn from each
-# and the levels of the inner nodes in cycle 1.
+# deck with a 0 V source in the supply of each precharge, latch and
+# output PMOS, and prints the energy of cycles 1 and 2 drawn by each
+# group, the rest of the supply energy, and the levels of the inner
+# nodes in cycle 1.
 
 set out build/energy_split
 file delete -force $out
@@ -23,16 +24,25 @@ foreach name {run.sp cells.spice} {
     }
 }
 
+# A net as the schematic names it.  RC extraction splits each net into
+# pieces named NET__*, joined by the wire resistors.
+proc base {net} {
+    regsub {__.*$} $net {} net
+    return $net
+}
+
 # PMOS groups by gate and source
 proc group {line} {
     lassign $line name drain gate source body model
-    if {![string match *pfet* $model] || "vdd" ni [list $drain $source]} {
+    set ends [list [base $drain] [base $source]]
+    set gate [base $gate]
+    if {![string match *pfet* $model] || "vdd" ni $ends} {
         return ""
     }
     if {$gate eq "sae"} {
         return vpre
     }
-    if {$gate in {q qb} && ("dout" in [list $drain $source] || "doutb" in [list $drain $source])} {
+    if {$gate in {q qb} && ("dout" in $ends || "doutb" in $ends)} {
         return vout
     }
     if {$gate in {q qb}} {
@@ -44,40 +54,41 @@ proc group {line} {
 set channel [open $folder/cells.spice]
 set cells [read $channel]
 close $channel
-set found {}
+
+# Each grouped PMOS draws its supply through its own 0 V source, placed
+# between the device and its piece of vdd, so the extracted supply
+# wiring stays as it is and the groups add up to the total exactly.
+set sources [dict create vpre {} vlat {} vout {}]
 set lines {}
 foreach line [split $cells \n] {
     set supply [group $line]
     if {$supply ne ""} {
         set words [split $line]
+        set device [string tolower [lindex $words 0]]
         foreach index {1 3} {
-            if {[lindex $words $index] eq "vdd"} {
-                lset words $index $supply
+            set piece [lindex $words $index]
+            if {[base $piece] eq "vdd"} {
+                lset words $index sense_$device
+                break
             }
         }
-        set line [join $words]
-        dict incr found $supply
+        lappend lines [join $words]
+        set line "v${supply}_$device $piece sense_$device 0"
+        dict lappend sources $supply v${supply}_$device
     }
     lappend lines $line
 }
-if {[dict size $found] != 3} {
-    error "PMOS groups found: $found"
+foreach supply {vpre vlat vout} {
+    if {[llength [dict get $sources $supply]] == 0} {
+        error "no PMOS of group $supply in $folder/cells.spice"
+    }
 }
-set header ".subckt sa_latch bl blb sae dout doutb vdd vss"
-if {[string first $header $cells] < 0} {
-    error "no '$header' in $folder/cells.spice"
-}
-set cells [string map [list $header "$header vpre vlat vout"] [join $lines \n]]
+set cells [join $lines \n]
 
-# Deck with split supplies
 set channel [open $folder/run.sp]
 set deck [read $channel]
 close $channel
-set instance "xdut bl blb sae dout doutb vamp 0 sa_latch"
-set supplies "xdut bl blb sae dout doutb vamp 0 vpre vlat vout sa_latch
-vpre vpre 0 {vdd}
-vlat vlat 0 {vdd}
-vout vout 0 {vdd}"
+
 # Cycle windows as the sense bench's own energy measures give them
 set windows {}
 foreach cycle {1 2} {
@@ -89,12 +100,16 @@ foreach cycle {1 2} {
 
 set measures {}
 foreach {cycle start stop} $windows {
-    foreach supply {vpre vlat vout vamp} {
-        append measures "meas tran q_${supply}_$cycle integ i($supply) from=$start to=$stop\n"
-        append measures "let e_${supply}_$cycle = -q_${supply}_$cycle * vs * 1e15\n"
+    foreach supply {vpre vlat vout} {
+        append measures "let e_${supply}_$cycle = 0\n"
+        foreach source [dict get $sources $supply] {
+            append measures "meas tran q_${source}_$cycle integ i(v.xdut.$source) from=$start to=$stop\n"
+            append measures "let e_${supply}_$cycle = e_${supply}_$cycle + q_${source}_$cycle * vs * 1e15\n"
+        }
     }
+    append measures "let e_other_$cycle = e_cyc$cycle - e_vpre_$cycle - e_vlat_$cycle - e_vout_$cycle\n"
     append measures "echo split_fj $cycle precharge \$&e_vpre_$cycle latch \$&e_vlat_$cycle"
-    append measures " output \$&e_vout_$cycle other \$&e_vamp_$cycle\n"
+    append measures " output \$&e_vout_$cycle other \$&e_other_$cycle\n"
 }
 
 # Nodes of cycle 1, 50 ps before SAE crosses half VDD and while the latch resolves
@@ -106,10 +121,6 @@ append measures "meas tran v_tail find v(xdut.tail) at=\$&t_before\n"
 append measures "meas tran v_qb min v(xdut.qb) from=\$&t_sae1 to=\$&t_after\n"
 append measures "echo nodes_v x1 \$&v_x1 x2 \$&v_x2 tail \$&v_tail qb_min \$&v_qb\n"
 append measures .endc
-if {[string first $instance $deck] < 0} {
-    error "no '$instance' in $folder/run.sp"
-}
-set deck [string map [list $instance $supplies] $deck]
 set deck [string map [list "\n.endc" "\n$measures"] $deck]
 
 set split $out/split

@@ -4,15 +4,27 @@ elmsense sizes SRAM sense amplifiers on SKY130 from a written specification. It 
 
 ## Commands
 
-The main job builds the amplifier from source and signs it off against the default specification (`signoff/sense_amp.limits.toml`):
+The main job builds the amplifier from source, signs it off against the default specification (`signoff/sense_amp.limits.toml`) and prints the specification table:
 
     make
 
-The tests build every netlist and layout from source, run the project's own bench tests, run `signoff run signoff/sense_amp.toml` whole and fail when it fails, then print the open items:
+The tests build every netlist and layout from source, run the project's own tests, run `signoff run signoff/sense_amp.toml` whole and fail when it fails, print the specification table, then print the open items:
 
     make test
 
 `.ci/run` installs what CI needs (the Debian packages `tcl`, `tcllib`, `make` and `patch`) and runs `make test`.
+
+`make mutants` runs the bench tests on each bench mutant under `tests/mutants/` and fails if one survives. It is not part of CI.
+
+## Results and logs
+
+Every figure, limit, corner and verdict of the specification is in `build/signoff/sense_amp/spec/table.md`, which `make` and `make test` print after the sign-off, passing rows too. The same run leaves `build/signoff/sense_amp/report.json` and, for each bench, corner and sample, its deck (`run.sp`), the netlist it simulated (`cells.spice`) and the ngspice log (`run.log`) under `build/signoff/sense_amp/spec/BENCH/`. The DRC, LVS and extraction logs are beside them under `build/signoff/sense_amp/`.
+
+## Inputs
+
+The bench conditions (bitline and output load, input differential, SAE edge and read cycle) are typed once, in `spec/sense_amp.spec`, which every bench deck includes. Each bench reads its loads back from its own capacitor instances and prints them, and the specification table holds them to their values.
+
+Before xschem or Magic runs, the build checks every device size in the sizes file against the schematic and the kit minimums (W 0.42 um and L 0.15 um), and it checks the netlist for unset (`=?`) or non-numeric sizes. Each refusal names the file, the device and the rule broken. A missing sizes file or kit gives a single message and removes the cell's stale netlist and GDS. xschem and Magic run with a private HOME under `build/`, so an empty or read-only HOME does not matter.
 
 ## Tools
 
@@ -32,7 +44,9 @@ The tests build every netlist and layout from source, run the project's own benc
 |---|---|
 | design/sa_latch/ | schematic, symbol, sizes file, layout script; candidates/ holds the topology candidates, their table script and the energy split study |
 | layout/ | shared Magic Tcl procedures |
+| checks/ | build-time checks of sizes and netlists |
+| spec/ | bench conditions |
 | benches/ | ngspice testbenches run by signoff |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | topology choice and extracted figures, design review table, read path and sizing rules for the parts still to build |
-| tests/ | bench tests (`tests/benches.test`), cases, fault patches |
+| tests/ | bench, offset and build tests, cases, fault patches, bench mutants |
