@@ -23,17 +23,17 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 1
      - A 4/0.5 input pair on floating 100 fF lines draws its channel charge from the bitline gate when the tail turns on, and pulls the line down by 170 mV, about three times the 50 mV limit.
      - high
-     - The isolated latch is drawn. Pass devices disconnect the bitlines from the input gates as SAE rises, so the channel charge is drawn from the isolated gates, and the extracted kickback is 12.1 mV. The kickback bench floats both lines from 100 ps before SAE and reports the largest excursion up or down, for both polarities. The kickback procedure of the sizing tool comes with the sizing tool (``sizing/``).
+     - The isolated latch is drawn. Pass devices disconnect the bitlines from the input gates as SAE rises, so the channel charge is drawn from the isolated gates, and the RC-extracted kickback is 12.0 mV. The kickback bench floats both lines from 100 ps before SAE and reports the largest excursion up or down, for both polarities. The kickback procedure of the sizing tool comes with the sizing tool (``sizing/``).
      - ``tests/benches.test`` cases kickback-down (single-tail candidate, excursion down) and kickback-up (drawn block, excursion up); ``sense_amp:spec:kickback`` at all corners on the extracted layout.
    * - 2
      - The single-tail latch cannot meet offset and energy together, and the plan did not say what the search does when nothing meets every row.
      - high
-     - Confirmed by the topology runs (section 2 of the topology choice). No single-tail candidate meets both 12 mV and 100 fJ. The isolated latch meets every binding row on the schematic, and on the extracted layout it meets offset, delay and kickback and misses energy (108.5 fJ), which stays open in ``signoff/pending`` with its figure. Four resizings of the drawn block each traded energy against offset or delay (section 3 of the topology choice). The sizing tool's trade-off print and its non-zero exit come with the sizing tool (``sizing/``).
+     - Confirmed by the topology runs (section 2 of the topology choice). No single-tail candidate meets both 12 mV and 100 fJ. The isolated latch meets every binding row on the schematic, and on the extracted layout it meets offset, delay_ss and kickback and misses energy (108.3 fJ) and, on RC extraction, delay_tt (310.8 ps), which stay open in ``signoff/pending`` with its figure. Four resizings of the drawn block each traded energy against offset or delay (section 3 of the topology choice). The sizing tool's trade-off print and its non-zero exit come with the sizing tool (``sizing/``).
      - ``make topology`` (``design/sa_latch/candidates/table.tcl``); ``sense_amp:spec:energy_tt`` and ``sense_amp:spec:offset_sigma`` on the extracted layout.
    * - 3
      - A quarter of a 1 um tail is below the smallest model bin, so the planted copy crashes instead of failing on delay.
      - high
-     - The tail is four separate fingers of 0.42/0.15. The patch ``tests/faults/tail_quarter.patch`` deletes three fingers in the schematic and the layout, and its copy simulates with no error. The quarter tail reaches 684.8 ps at ss_hot, inside the 800 ps limit, so the fault is not caught and stays listed. The tail is not slowed to catch it.
+     - The tail is four separate fingers of 0.42/0.15. The patch ``tests/faults/tail_quarter.patch`` deletes three fingers in the schematic and the layout, and its copy simulates with no error. The quarter tail reaches 716.4 ps at ss_hot on the RC-extracted layout, inside the 800 ps limit, so the fault is not caught and stays listed. The tail is not slowed to catch it.
      - ``[[fault]]`` tail_quarter (fails ``spec:delay_ss``, not caught, ``sense_amp:faults:tail_quarter`` in ``signoff/pending``); ``tests/benches.test`` case tail-quarter-log (no ngspice error in the copy's log).
    * - 4
      - Opening the equaliser's gate leaves a floating gate with no DC path, and ngspice stops on the operating point.

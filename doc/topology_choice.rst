@@ -223,37 +223,45 @@ Every candidate has 0.42/0.15 precharge PMOS devices and output inverters of 0.4
 3. Extracted figures
 ====================
 
-The drawn block at the iso6 sizes was signed off by ``signoff run signoff/sense_amp.toml`` on the extracted layout (area 124.0 um2). The table below gives its figures.
+The drawn block at the iso6 sizes is signed off by ``signoff run signoff/sense_amp.toml`` on the RC-extracted layout (area 124.0 um2). The table below gives its figures from the CI run of ``make test`` on a clean clone of the commit that moved the sign-off to RC extraction. The C-only figures of the first sign-off are given beside them, because the first delay_tt verdict rested on them.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Extracted
-     - Verdict
+     - RC extraction
+     - C only (first sign-off)
+     - Verdict on RC
    * - offset_sigma
      - 12 mV
+     - 9.31 mV
      - 9.84 mV
      - met
    * - delay_tt
      - 300 ps
-     - 294.9 ps
-     - met
+     - 305.1 / 310.8 ps
+     - 290.3 / 294.9 ps
+     - missed, in ``signoff/pending``
    * - delay_ss
      - 800 ps
-     - 516.8 ps
+     - 526.7 / 542.1 ps
+     - 507.0 / 516.8 ps
      - met
    * - energy_tt
      - 100 fJ
-     - 108.5 fJ
+     - 102.2 / 108.3 fJ
+     - 102.7 / 108.5 fJ
      - missed, in ``signoff/pending``
    * - kickback
      - 50 mV
+     - 12.0 mV
      - 12.1 mV
      - met
 
-Wiring adds about 40 fJ and 95 ps at tt to the schematic figures. ``tclsh design/sa_latch/candidates/energy_split.tcl`` reruns the extracted tt sense bench with the precharge, latch and output PMOS sources on separate supplies. It gives the split below, whose totals equal the signoff figures of both cycles.
+The offset figure on RC comes from the offset bench that decides each read at the end of the 1 ns SAE window and reports the mean of its two decision edges. The first sign-off decided each read 8 ns after SAE. Wiring adds about 40 fJ and 105 ps at tt to the schematic figures (65.1 fJ to 68.7 fJ and 206 ps), and wire resistance alone about 16 ps. The extracted wiring capacitance, summed over the pieces of each net, is 5.12 fF on ``q`` and 5.00 fF on ``qb``, 2.13 fF on ``x1`` against 1.45 fF on ``x2``, 3.37 fF and 3.41 fF on ``g1`` and ``g2``, and 1.19 fF and 1.20 fF on ``dout`` and ``doutb``.
+
+``tclsh design/sa_latch/candidates/energy_split.tcl`` reruns the RC-extracted tt sense bench with a 0 V source in the supply of each precharge, latch and output PMOS device, so the extracted supply wiring is kept. It gives the split below. The rest is the supply charge that no PMOS group draws (well and junction charge).
 
 .. list-table::
    :header-rows: 1
@@ -262,26 +270,26 @@ Wiring adds about 40 fJ and 95 ps at tt to the schematic figures. ``tclsh design
      - Precharge (fJ)
      - Latch PMOS (fJ)
      - Output PMOS (fJ)
-     - Other (fJ)
+     - Rest (fJ)
      - Total (fJ)
    * - 1
-     - 60.8
-     - 17.6
-     - 25.2
+     - 60.7
+     - 17.2
+     - 25.3
      - -1.0
-     - 102.7
+     - 102.2
    * - 2
      - 64.2
-     - 18.0
+     - 17.6
      - 25.6
      - 0.8
-     - 108.5
+     - 108.3
 
-The precharge devices restore the losing latch node from ground and ``x1``, ``x2`` and ``tail`` from about 0 V to 1.0 V (0.99 V, 1.01 V and 0.97 V just before SAE in cycle 1, as the same script prints). The latch PMOS pair restores the winning node, which dips to 1.13 V before the latch regenerates, and the output PMOS devices charge the 5 fF load and the wiring of one output.
+The precharge devices restore the losing latch node from ground and ``x1``, ``x2`` and ``tail`` from about 0 V to 1.0 V (0.99 V, 1.01 V and 0.96 V just before SAE in cycle 1, as the same script prints). The latch PMOS pair restores the winning node, which dips to 1.14 V before the latch regenerates, and the output PMOS devices charge the 5 fF load and the wiring of one output.
 
-Two of these figures were checked by hand. The inner nodes can rise only to VDD less the latch NMOS threshold with its body effect (about 0.75 V at 1 V source to body), so about 1.05 V against the 0.99 V to 1.01 V simulated. One output switches per read, and its node holds the 5 fF load, 1.2 fF of extracted wiring and about 0.7 fF of drain junctions, so C V² is 6.9 fF x (1.8 V)² = 22.4 fJ against the 25.2 fJ simulated, where the rest is crowbar current while ``q`` passes mid-rail.
+Two of these figures were checked by hand. The inner nodes can rise only to VDD less the latch NMOS threshold with its body effect (about 0.75 V at 1 V source to body), so about 1.05 V against the 0.99 V to 1.01 V simulated. One output switches per read, and its node holds the 5 fF load, 1.2 fF of extracted wiring and about 0.7 fF of drain junctions, so C V² is 6.9 fF x (1.8 V)² = 22.4 fJ against the 25.3 fJ simulated, where the rest is crowbar current while ``q`` passes mid-rail.
 
-Four resizings of the drawn block were tried to bring the energy under 100 fJ. Each was built, checked and extracted with ``signoff run signoff/sense_amp.toml --only drc,lvs,pex,spec --out build/signoff/tryN`` after the listed change to the sizes file. None meets every row, so the block stays at the iso6 sizes.
+Four resizings of the drawn block were tried to bring the energy under 100 fJ. Each was built in a copy of the project with the listed change to the sizes file and run with ``signoff run signoff/sense_amp.toml --only drc,lvs,pex,spec`` on RC extraction, with the offset bench of this commit. None meets every row, so the block stays at the iso6 sizes. Try A meets delay_tt and energy_tt on RC, but its smaller latch pairs raise the offset to 17.3 mV.
 
 .. list-table::
    :header-rows: 1
@@ -293,31 +301,66 @@ Four resizings of the drawn block were tried to bring the energy under 100 fJ. E
      - energy_tt (fJ)
    * - A
      - latch N 0.84/0.25, latch P 0.42/0.15, output PMOS 0.63
-     - 17.2 *
-     - 277.0
-     - 97.1
+     - 17.3 *
+     - 292.7
+     - 97.2
    * - B
      - latch P 0.42/0.15, output PMOS 0.63
-     - 11.9
-     - 306.8 *
+     - 11.8
+     - 322.5 *
      - 104.7 *
    * - C
      - input 1.6/0.5
-     - 15.9 *
-     - 312.6 *
-     - 106.2 *
+     - 15.6 *
+     - 329.8 *
+     - 105.9 *
    * - E
      - latch P 0.42/0.25
-     - 14.2 *
-     - 293.3
-     - 108.1 *
+     - 14.1 *
+     - 309.1 *
+     - 107.9 *
 
-Two layouts were also tried at the iso6 sizes. The committed one runs every track only as far as the pins it joins and carries 5.1 fF and 5.0 fF of wiring on ``q`` and ``qb``, against 9.8 fF and 9.5 fF on a first layout drawn for the larger devices of iso5. A second layout, built in a scratch copy and not kept, moved the SAE trunks to metal4 at the cell edges, kept a free track between ``q`` and ``qb`` and reordered the PMOS row. It halved the coupling of ``q`` and ``qb`` to SAE but left their mutual coupling at 1.1 fF, which the free track changed by only 0.15 fF, and gave 104.3 fJ and 104.4 fJ with 302 ps on its heavier side, so it missed delay_tt instead. Scaling couplings in a copy of the extracted netlist showed about 6 fJ for each fF between SAE and ``g1`` or ``g2`` and 4 fJ to 7 fJ for each fF between an output and ``q`` or a gate node, so each move that helped ``q`` cost energy elsewhere. energy_tt stays open in ``signoff/pending`` at 108.5 fJ.
+Two layouts were also tried at the iso6 sizes, both on C-only extraction at the first sign-off. The committed one runs every track only as far as the pins it joins, against 9.8 fF and 9.5 fF on ``q`` and ``qb`` on a first layout drawn for the larger devices of iso5. A second layout, built in a scratch copy and not kept, moved the SAE trunks to metal4 at the cell edges, kept a free track between ``q`` and ``qb`` and reordered the PMOS row. It halved the coupling of ``q`` and ``qb`` to SAE but left their mutual coupling at 1.1 fF, which the free track changed by only 0.15 fF, and gave 104.3 fJ and 104.4 fJ with 302 ps on its heavier side, so it missed delay_tt instead. Scaling couplings in a copy of the extracted netlist showed about 6 fJ for each fF between SAE and ``g1`` or ``g2`` and 4 fJ to 7 fJ for each fF between an output and ``q`` or a gate node, so each move that helped ``q`` cost energy elsewhere. energy_tt stays open in ``signoff/pending`` at 108.3 fJ and delay_tt at 310.8 ps, both until the layout is redrawn at the bit cell pitch.
+
+3.1 Review draws of the offset
+------------------------------
+
+The CI seeds are fixed, so the offset row was also drawn on a new seed and on 200 samples, both on the RC-extracted layout with the offset bench of this commit. The table below gives the three figures. The 95% upper bound on sigma is taken from the chi-squared distribution of the sample variance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - Samples
+     - Sigma (mV)
+     - Mean (mV)
+     - 95% upper bound on sigma (mV)
+     - Command
+   * - CI seeds
+     - 40
+     - 9.31
+     - 3.2
+     - 11.5
+     - ``signoff run signoff/sense_amp.toml`` (the CI run)
+   * - new seed
+     - 40
+     - 13.39 *
+     - 2.1
+     - 16.5
+     - ``signoff sim signoff/sense_amp.toml offset --corner tt --samples 40 --seed 20261225``
+   * - more samples
+     - 200
+     - 11.03
+     - 2.5
+     - 12.0
+     - ``signoff sim signoff/sense_amp.toml offset --corner tt --samples 200``
+
+Over 200 samples the sigma is 11.03 mV, so the row holds by about 8%, against the 22% that the CI seeds show, and a fresh 40-sample draw can miss 12 mV, as the new seed does. The dead band at 1 ns is 4.6 mV to 11.8 mV over the 200 samples. The offset margin stays open in ``signoff/pending`` until the 500-sample run shows it.
 
 4. Quarter tail
 ===============
 
-With three of the four tail fingers removed (the ``tail_quarter`` fault), the schematic gives 447.9 ps at ss_hot (candidate iso6q of ``candidates.tcl``, 247.1 ps at tt) and the extracted layout 684.8 ps (the fault's own run in ``signoff run``). Both are inside the 800 ps limit, so delay_ss does not catch the fault, and it stays planted and listed in ``signoff/pending``. The tail is not slowed to catch it.
+With three of the four tail fingers removed (the ``tail_quarter`` fault), the schematic gives 447.9 ps at ss_hot (candidate iso6q of ``candidates.tcl``, 247.1 ps at tt) and the RC-extracted layout 698.8 ps and 716.4 ps (the fault's own run in ``signoff run``, 684.8 ps on C-only extraction). Both are inside the 800 ps limit, so delay_ss does not catch the fault, and it stays planted and listed in ``signoff/pending``. The tail is not slowed to catch it.
 
 5. How the figures were made
 ============================
