@@ -355,7 +355,7 @@ The CI seeds are fixed, so the offset row was also drawn on a new seed and on 20
      - 12.0
      - ``signoff sim signoff/sense_amp.toml offset --corner tt --samples 200``
 
-Over 200 samples the sigma is 11.03 mV, so the row holds by about 8%, against the 22% that the CI seeds show, and a fresh 40-sample draw can miss 12 mV, as the new seed does. The dead band at 1 ns is 4.6 mV to 11.8 mV over the 200 samples. With mismatch off (``signoff sim signoff/sense_amp.toml offset --corner tt --samples 0``) the extracted layout gives a nominal offset of +1.81 mV and a dead band of 7.96 mV, where the schematic gives 0.05 mV, so the wiring asymmetry of section 3 sets the nominal offset. The offset margin stays open in ``signoff/pending`` until the 500-sample run shows it.
+Over 200 samples the sigma is 11.03 mV, so the row holds by about 8%, against the 22% that the CI seeds show, and a fresh 40-sample draw can miss 12 mV, as the new seed does. The dead band at 1 ns is 4.6 mV to 11.8 mV over the 200 samples. With mismatch off (``signoff sim signoff/sense_amp.toml offset --corner tt --samples 0``) the extracted layout gives a nominal offset of +1.81 mV and a dead band of 7.96 mV, where the schematic gives 0.00 mV with a dead band of 0.88 mV (the same command with ``--schematic``), so the wiring asymmetry of section 3 sets the nominal offset. The offset margin stays open in ``signoff/pending`` until the 500-sample run shows it.
 
 4. Quarter tail
 ===============
