@@ -17,10 +17,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 RULES    := checks/device_rules.tcl
 
-# xschem needs a writable HOME with a .xschem folder and Magic crashes
-# without a HOME, so both always run with a private one and an empty,
-# missing or read-only HOME of the user does not matter.
-TOOL_HOME := $(CURDIR)/build/home
+# xschem needs a writable HOME with a .xschem folder, and Magic, also
+# when signoff runs it, crashes without a HOME, so every recipe runs with
+# a private one under build/.
+export HOME := $(CURDIR)/build/home
 
 # Outputs of one cell, removed whenever an input of it is refused
 outputs = build/checks/$(1).sizes build/xschem/$(1).spice build/netlist/$(1).spice build/gds/$(1).gds
@@ -66,11 +66,11 @@ $(CHECKED): build/checks/%.sizes: design/$$*/$$*.sizes.tcl design/$$*/$$*.sch ch
 # Netlist and layout
 # ----------------------------------------------------------------------
 
-# Raw xschem netlist, with a private HOME
+# Raw xschem netlist
 $(RAW): build/xschem/%.spice: design/$$*/$$*.sch design/$$*/$$*.sizes.tcl build/checks/%.sizes | $(XSCHEMRC)
 	@rm -f $@ build/netlist/$*.spice
-	@mkdir -p $(@D) $(TOOL_HOME)/.xschem
-	HOME=$(TOOL_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_subckt 1; source design/$*/$*.sizes.tcl' \
 	  -o $(@D) design/$*/$*.sch
 	@test -s $@ || { echo "make: xschem wrote no $@" >&2; exit 1; }
@@ -86,8 +86,8 @@ $(NETLISTS): build/netlist/%.spice: build/xschem/%.spice checks/check_netlist.tc
 $(LAYOUTS): build/gds/%.gds: design/$$*/$$*_layout.tcl design/$$*/$$*.sizes.tcl build/checks/%.sizes \
 		layout/sa_layout.tcl $(RULES) | $(MAGICRC)
 	@rm -f $@
-	@mkdir -p build/gds build/magic/$* $(TOOL_HOME)
-	cd build/magic/$* && HOME=$(TOOL_HOME) CELL=$* ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	@mkdir -p build/gds build/magic/$* $(HOME)
+	cd build/magic/$* && CELL=$* ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/design/$*/$*_layout.tcl < /dev/null > layout.out 2>&1 \
 	  || { tail -40 layout.out; exit 1; }
 	test -s $@
@@ -97,6 +97,7 @@ $(LAYOUTS): build/gds/%.gds: design/$$*/$$*_layout.tcl design/$$*/$$*.sizes.tcl 
 TABLE := build/signoff/sense_amp/spec/table.md
 
 signoff: netlist gds
+	@mkdir -p $(HOME)
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	  echo; echo "Specification table ($(TABLE)):"; \
 	  cat $(TABLE) || status=1; exit $$status
@@ -110,9 +111,11 @@ test: netlist gds test-benches
 	@$(MAKE) --no-print-directory pending
 
 test-benches: netlist gds
+	@mkdir -p $(HOME)
 	tclsh tests/run.tcl tests/table.test tests/benches.test tests/offset.test tests/build.test
 
 mutants: netlist gds
+	@mkdir -p $(HOME)
 	tclsh tests/mutants/run.tcl
 
 pending:

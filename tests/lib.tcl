@@ -44,16 +44,20 @@ proc has_figure {text bench name} {
     expr {![catch {figure $text $bench $name}]}
 }
 
-# A copy of the project's sources with one fault patch applied, built by
-# the given make targets.  Returns the copy's folder.
-proc faulty_copy {fault targets} {
-    set copy $::root/build/tests/copies/$fault
+# A copy of the project's sources at the given folder with one patch
+# applied, built by the given make targets.  Returns the copy's folder.
+proc patched_copy {patch copy targets} {
     file delete -force $copy
     file mkdir $copy
     exec rsync -a --exclude /build --exclude /.git $::root/ $copy/
-    exec patch -d $copy -p1 -s < $::root/tests/faults/$fault.patch
+    exec patch -d $copy -p1 -s < $patch
     exec make -C $copy {*}$targets 2>@1
     return $copy
+}
+
+# A copy with one fault patch of tests/faults applied
+proc faulty_copy {fault targets} {
+    patched_copy $::root/tests/faults/$fault.patch $::root/build/tests/copies/$fault $targets
 }
 
 # Run a command of this file with the project root moved to a copy.

@@ -5,29 +5,17 @@
 # that carries it.
 # Exits non-zero when a mutant survives or a copy cannot be made.
 
-set root [file normalize [file join [file dirname [info script]] ../..]]
+source [file join [file dirname [file normalize [info script]]] .. lib.tcl]
+
 set patches [lsort [glob -nocomplain $root/tests/mutants/*.patch]]
 if {[llength $patches] == 0} {
     puts "no mutant patches under tests/mutants"
     exit 1
 }
-foreach file {build/netlist/sa_latch.spice build/gds/sa_latch.gds} {
-    if {![file exists $root/$file]} {
-        puts "no $file: run make netlist gds first"
-        exit 1
-    }
-}
 
 set survivors {}
 foreach patch $patches {
     set name [file rootname [file tail $patch]]
-    set copy $root/build/mutants/$name
-    file delete -force $copy
-    file mkdir $copy/build
-    exec rsync -a --exclude /build --exclude /.git $root/ $copy/
-    exec rsync -a $root/build/netlist $root/build/gds $copy/build/
-    exec patch -d $copy -p1 -s < $patch
-
     set channel [open $patch]
     set text [read $channel]
     close $channel
@@ -35,11 +23,13 @@ foreach patch $patches {
         puts "$name: no Tests line in its header"
         exit 1
     }
+
+    set copy [patched_copy $patch $root/build/mutants/$name {netlist gds}]
     set files [lmap test $tests {file join $copy $test}]
     set failed [catch {exec tclsh $copy/tests/run.tcl {*}$files} output]
-    set names [lsort -unique [regexp -all -inline -line {^==== \S+} $output]]
+    set names [lmap {- test} [regexp -all -inline -line {^unlisted failure: (\S+)$} $output] {set test}]
     if {$failed && [llength $names] > 0} {
-        puts [format "%-18s caught by %s" $name [join [lmap line $names {lindex $line 1}] ", "]]
+        puts [format "%-18s caught by %s" $name [join $names ", "]]
     } else {
         puts [format "%-18s survived" $name]
         lappend survivors $name
