@@ -113,7 +113,7 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 16
      - ``set w_input 2.0x`` netlists as ``W=2.0x`` and simulates as 2.0, a deleted sizes file keeps the stale build, a missing kit fails with no message, and an empty HOME fails for a user who is not root.
      - medium
-     - The build checks the sizes file against the schematic before netlisting, every drawn device in the layout and every W and L of the netlist. A missing, non-numeric or sub-minimum size, a missing sizes file or kit each stop the build with a message naming the file and the rule, and leave no stale netlist or layout. xschem gets a private HOME under ``build/`` when HOME is empty or unwritable.
+     - The build checks the sizes file against the schematic before netlisting, every drawn device in the layout and every W and L of the netlist. A missing, non-numeric or sub-minimum size, a missing sizes file or kit each stop the build with a message naming the file and the rule, and leave no stale netlist or layout. Every recipe of the Makefile runs with a private HOME under ``build/``, so an empty or unwritable HOME does not matter.
      - ``tests/build.test``.
    * - 17
      - 200 fF bitlines halve the kickback and ``make test`` passes under a row that says 100 fF.

@@ -24,7 +24,7 @@ Every figure, limit, corner and verdict of the specification is in `build/signof
 
 The bench conditions (bitline and output load, input differential, SAE edge and read cycle) are typed once, in `spec/sense_amp.spec`, which every bench deck includes. Each bench reads its loads back from its own capacitor instances and prints them, and the specification table holds them to their values.
 
-Before xschem or Magic runs, the build checks every device size in the sizes file against the schematic and the kit minimums (W 0.42 um and L 0.15 um), and it checks the netlist for unset (`=?`) or non-numeric sizes. Each refusal names the file, the device and the rule broken. A missing sizes file or kit gives a single message and removes the cell's stale netlist and GDS. xschem and Magic run with a private HOME under `build/`, so an empty or read-only HOME does not matter.
+Before xschem or Magic runs, the build checks every device size in the sizes file against the schematic and the kit minimums (W 0.42 um and L 0.15 um), and it checks the netlist for unset (`=?`) or non-numeric sizes. Each refusal names the file, the device and the rule broken. A missing sizes file or kit gives a single message and removes the cell's stale netlist and GDS. Every recipe of the Makefile, the sign-off included, runs with a private HOME under `build/`, so an empty or read-only HOME does not matter.
 
 ## Tools
 
