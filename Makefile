@@ -4,7 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
-CELLS    := sa_latch
+CELLS    := sa_latch sram_6t
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -25,7 +25,7 @@ export HOME := $(CURDIR)/build/home
 # Outputs of one cell, removed whenever an input of it is refused
 outputs = build/checks/$(1).sizes build/xschem/$(1).spice build/netlist/$(1).spice build/gds/$(1).gds
 
-.PHONY: all netlist gds signoff test test-benches mutants pending topology clean
+.PHONY: all netlist gds signoff test test-benches symmetry pitch mutants pending topology clean
 
 # ----------------------------------------------------------------------
 # Main job
@@ -82,9 +82,9 @@ $(NETLISTS): build/netlist/%.spice: build/xschem/%.spice checks/check_netlist.tc
 	tclsh checks/check_netlist.tcl $<
 	cp $< $@
 
-# Layout, whose devices sa::device checks as it draws them
+# Layout, whose device sizes st::row checks as it draws them
 $(LAYOUTS): build/gds/%.gds: design/$$*/$$*_layout.tcl design/$$*/$$*.sizes.tcl build/checks/%.sizes \
-		layout/sa_layout.tcl $(RULES) | $(MAGICRC)
+		layout/strips.tcl $(RULES) | $(MAGICRC)
 	@rm -f $@
 	@mkdir -p build/gds build/magic/$* $(HOME)
 	cd build/magic/$* && CELL=$* ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC) \
@@ -106,13 +106,35 @@ signoff: netlist gds
 # Tests
 # ----------------------------------------------------------------------
 
-test: netlist gds test-benches
+test: netlist gds test-benches symmetry
 	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory pitch
 	@$(MAKE) --no-print-directory pending
 
 test-benches: netlist gds
 	@mkdir -p $(HOME)
-	tclsh tests/run.tcl tests/table.test tests/benches.test tests/offset.test tests/build.test
+	tclsh tests/run.tcl tests/table.test tests/benches.test tests/offset.test tests/build.test \
+	  tests/symmetry.test tests/pitch.test tests/points.test
+
+# Matched pairs of the RC-extracted amplifier, with the offset bench
+# run with mismatch off beside them as the nominal offset
+symmetry: netlist gds
+	@mkdir -p $(HOME)
+	signoff extract $(CONFIG) sa_latch
+	tclsh layout/check_symmetry.tcl build/extracted/sa_latch.spice
+	@signoff sim $(CONFIG) offset --corner tt --samples 0 -j 1 --out build/nominal \
+	  | grep '^offset tt:' | sed 's/^offset tt:/nominal offset, mismatch off:/'
+
+# Amplifier width against two bit cells, from the widths that the last
+# signoff run measured.  A FAIL stands as a listed miss while its row is
+# in signoff/pending; a report that cannot be read always fails.
+PITCH_ROW := release1:cell:sa_latch_pitch
+
+pitch:
+	@status=0; tclsh layout/check_pitch.tcl build/signoff/sense_amp/report.json || status=$$?; \
+	  if [ $$status -eq 1 ] && grep -q '^$(PITCH_ROW) ' signoff/pending; then \
+	    echo "pitch: listed miss ($(PITCH_ROW) in signoff/pending)"; status=0; fi; \
+	  exit $$status
 
 mutants: netlist gds
 	@mkdir -p $(HOME)

@@ -33,8 +33,8 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 3
      - A quarter of a 1 um tail is below the smallest model bin, so the planted copy crashes instead of failing on delay.
      - high
-     - The tail is four separate fingers of 0.42/0.15. The patch ``tests/faults/tail_quarter.patch`` deletes three fingers in the schematic and the layout, and its copy simulates with no error. The quarter tail reaches 716.4 ps at ss_hot on the RC-extracted layout, inside the 800 ps limit, so the fault is not caught and stays listed. The tail is not slowed to catch it.
-     - ``[[fault]]`` tail_quarter (fails ``spec:delay_ss``, not caught, ``sense_amp:faults:tail_quarter`` in ``signoff/pending``); ``tests/benches.test`` case tail-quarter-log (no ngspice error in the copy's log).
+     - The tail is four separate fingers of 0.42/0.15. The patch ``tests/faults/tail_quarter.patch`` deletes three fingers in the schematic and the layout, and its copy simulates with no error. On the first layout the quarter tail reached 716.4 ps at ss_hot, inside the 800 ps limit. On the redrawn layout it reaches 807.7 ps against 618.6 ps without the fault, so delay_ss catches it, by about 1%. The tail is not slowed to catch it.
+     - ``[[fault]]`` tail_quarter (fails ``spec:delay_ss``); ``tests/benches.test`` case tail-quarter-log (no ngspice error in the copy's log).
    * - 4
      - Opening the equaliser's gate leaves a floating gate with no DC path, and ngspice stops on the operating point.
      - high
@@ -83,18 +83,18 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 10
      - C-only extraction signed off delay_tt at 290.3 ps and 294.9 ps, and RC extraction of the same layout gives 305.1 ps and 310.8 ps against 300 ps.
      - high
-     - Every cell is extracted with wire resistance (``parasitics = "rc"`` in the locked limits). delay_tt is open in ``signoff/pending`` with its RC figure, 310.8 ps, until the redrawn layout at the bit cell pitch removes the wiring that costs it.
+     - Every cell is extracted with wire resistance (``parasitics = "rc"`` in the locked limits). delay_tt was open at 310.8 ps on the first layout and is open at 346.3 ps on the redrawn layout, whose ``q`` and ``qb`` wiring the amplifier layout document gives.
      - ``sense_amp:spec:delay_tt`` on the RC netlists of ``signoff run``.
    * - 11
      - The tracks of the first layout are not mirrored. ``x1`` carries 38% more capacitance than ``x2`` (about +23 mV of offset) and the ``q`` and ``qb`` couplings cancel it by chance (about -22 mV).
      - high
-     - Part of the redrawn layout, not built yet: mirrored routing of every matched pair, pairs placed so that the mirror maps A onto B, and an own symmetry check that prints the nominal offset beside it.
-     - ``release1:check:symmetry`` and ``release1:cell:sa_latch_pitch`` in ``signoff/pending``.
+     - The redrawn layout mirrors every trunk and places the input and latch NMOS pairs AB over BA, and crossing stubs take nested levels (the amplifier layout document, section 2). Every pair passes the symmetry check within 1.6% and 0.051 fF, and the nominal offset is -0.20 mV.
+     - ``make symmetry`` (``layout/check_symmetry.tcl`` with the nominal offset beside it); ``tests/symmetry.test``.
    * - 12
      - The first layout is 9.5 um wide, about twice the 4.4 um pitch of two logic-rule 6T columns.
      - high
-     - Part of the bit cell and the redrawn layout, not built yet. The cell is drawn first, as narrow as the rules allow, and the amplifier is redrawn in rows at most two cell widths wide.
-     - ``release1:cell:sram_6t`` and ``release1:cell:sa_latch_pitch`` in ``signoff/pending``; a width bound in the configuration with the redrawn layout.
+     - The bit cell is drawn 1.47 um wide, so the pitch is 2.94 um. The redrawn amplifier is 4.78 um wide in stacked rows. Its input rows alone need 3.41 um of diffusion, so it fits only with the devices turned across the column, which is not drawn yet.
+     - ``layout/check_pitch.tcl`` in ``make test`` with the stretch rows width_sa_latch and width_sram_6t; ``release1:cell:sa_latch_pitch`` in ``signoff/pending``.
    * - 13
      - The schematic gives 206 ps and 65 fJ where the RC-extracted layout gives 311 ps and 108 fJ, so hand figures from the devices alone cannot land within a factor of 1.5.
      - medium
@@ -123,7 +123,7 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 18
      - With the output inverters below the input and tail rows at the pitch-matched width, ``q`` and ``qb`` each gain about 7 um of track, about 14 ps, for about 325 ps.
      - high
-     - Part of the redrawn layout, not built yet. The output inverters sit beside the latch rows and the redrawn block is timed on RC before it lands.
+     - The output rows sit between the latch NMOS and the latch PMOS rows. The redrawn block was timed on RC before it landed. At 4.78 um the rows stack 25.1 um high, so ``q`` and ``qb`` still carry 5.5 fF and 5.6 fF of wiring, and delay_tt stays open at 346.3 ps.
      - ``sense_amp:spec:delay_tt`` on RC; ``release1:cell:sa_latch_pitch`` in ``signoff/pending``.
    * - 19
      - Bisecting each edge from the range ends costs 26 transients a sample against 14, and would put CI near 60 minutes on 2 cores.
@@ -138,13 +138,13 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 21
      - A symmetry check that compares both members of a pair against the same third net fails a correctly mirrored layout by about 0.18 fF, and an ABBA row cannot be mirrored onto itself.
      - high
-     - Part of the symmetry check and the redrawn layout, not built yet. The check compares one member's coupling to a net with the other member's coupling to that net's mirror partner, and the pairs are placed ABAB over BABA.
-     - ``release1:check:symmetry`` in ``signoff/pending``, with a mirrored planted case that must pass.
+     - The check compares one member's coupling to a net with the other member's coupling to that net's mirror partner, and the pairs are placed AB over BA in two rows.
+     - ``tests/symmetry.test``, whose mirrored case passes and whose planted cases fail; ``make symmetry`` on the redrawn layout.
    * - 22
      - signoff renumbers devices, so a redrawn layout is a new draw of the seeded mismatch, and a met offset row can fail CI about one time in four.
      - high
-     - Every layout or size change is shown by 200 samples on a new seed, with sigma at most 11.0 mV so that the 95% upper bound stays at or under 12 mV.
-     - The 200-sample draws in section 3 of the topology choice and in each later layout change.
+     - Every layout or size change is shown by 200 samples on a new seed, with sigma at most 11.0 mV so that the 95% upper bound stays at or under 12 mV. The redrawn layout gives 16.04 mV on seed 20261226, a miss that ``sense_amp:spec:offset_sigma`` carries in ``signoff/pending``.
+     - The 200-sample draws in section 3 of the topology choice and in section 5 of the amplifier layout document.
 
 2. Bench mutants
 ================

@@ -360,7 +360,7 @@ Over 200 samples the sigma is 11.03 mV, so the row holds by about 8%, against th
 4. Quarter tail
 ===============
 
-With three of the four tail fingers removed (the ``tail_quarter`` fault), the schematic gives 447.9 ps at ss_hot (candidate iso6q of ``candidates.tcl``, 247.1 ps at tt) and the RC-extracted layout 698.8 ps and 716.4 ps (the fault's own run in ``signoff run``, 684.8 ps on C-only extraction). Both are inside the 800 ps limit, so delay_ss does not catch the fault, and it stays planted and listed in ``signoff/pending``. The tail is not slowed to catch it.
+With three of the four tail fingers removed (the ``tail_quarter`` fault), the schematic gives 447.9 ps at ss_hot (candidate iso6q of ``candidates.tcl``, 247.1 ps at tt) and the RC-extracted layout 698.8 ps and 716.4 ps (the fault's own run in ``signoff run``, 684.8 ps on C-only extraction). Both are inside the 800 ps limit, so delay_ss did not catch the fault on the first layout. On the redrawn layout the fault reaches 807.7 ps, and delay_ss catches it (the amplifier layout document, section 7). The tail is not slowed to catch it.
 
 5. How the figures were made
 ============================

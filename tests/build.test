@@ -92,7 +92,7 @@ test build-layout-half "a drawn half below the kit minimum is refused by the lay
     set_size $copy w_input 0.83
     lassign [make_in $copy netlist gds] status text
     list [expr {$status != 0}] \
-        [regexp {sa_latch\.sizes\.tcl: layout device xmdi0 \(sky130_fd_pr__nfet_01v8\): W = 0\.415 um is below the kit minimum \(rule: W >= 0\.42 um\)} $text] \
+        [regexp {sa_latch\.sizes\.tcl: row input_b: W = 0\.415 um is below the kit minimum \(rule: W >= 0\.42 um\)} $text] \
         {*}[outputs $copy]
 } -result {1 1 1 0}
 

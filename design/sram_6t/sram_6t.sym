@@ -1,0 +1,34 @@
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------
+* sram_6t.sym    6T bit cell symbol
+* ----------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist sram_6t"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+L 4 -40 -120 -40 -80 {}
+L 4 40 -120 40 -80 {}
+L 4 -120 0 -80 0 {}
+L 4 80 -40 120 -40 {}
+L 4 80 40 120 40 {}
+B 5 -42.5 -122.5 -37.5 -117.5 {name=bl dir=inout}
+B 5 37.5 -122.5 42.5 -117.5 {name=blb dir=inout}
+B 5 -122.5 -2.5 -117.5 2.5 {name=wl dir=in}
+B 5 117.5 -42.5 122.5 -37.5 {name=vdd dir=inout}
+B 5 117.5 37.5 122.5 42.5 {name=vss dir=inout}
+T {bl} -36 -76 0 0 0.2 0.2 {}
+T {blb} 36 -76 0 1 0.2 0.2 {}
+T {wl} -75 -6 0 0 0.2 0.2 {}
+T {vdd} 75 -46 0 1 0.2 0.2 {}
+T {vss} 75 34 0 1 0.2 0.2 {}
+T {@symname} 0 -10 0 0 0.3 0.3 {hcenter=true}
+T {@name} 85 -100 0 0 0.25 0.25 {}

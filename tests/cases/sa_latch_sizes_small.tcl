@@ -1,0 +1,26 @@
+# ----------------------------------------------------------------------
+# sa_latch_sizes_small.tcl    Size point below iso6 for the layout test
+# ----------------------------------------------------------------------
+# Same format as design/sa_latch/sa_latch.sizes.tcl.  Every device is at
+# or under its iso6 size, and the input and latch NMOS units (w / 2) are
+# still 0.42 um or more.
+
+set topology      isolated
+
+set w_input       1.2
+set l_input       0.35
+set w_latch_n     0.84
+set l_latch_n     0.25
+set w_latch_p     0.42
+set l_latch_p     0.2
+set w_precharge   0.42
+set l_precharge   0.15
+set w_pass        0.84
+set l_pass        0.15
+set w_out_n       0.42
+set w_out_p       0.84
+set l_out         0.15
+
+# Each of the four equal tail fingers
+set w_tail        0.42
+set l_tail        0.15

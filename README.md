@@ -1,6 +1,6 @@
 # elmsense
 
-elmsense sizes SRAM sense amplifiers on SKY130 from a written specification. It is proved on a real block: `sa_latch`, a latch-type voltage sense amplifier with isolated inputs, drawn in xschem and laid out by a Magic Tcl script, both of which read one sizes file (`design/sa_latch/sa_latch.sizes.tcl`). The precharge and equalise stage, the 2:1 column mux and the project's own 6T cell follow in later releases, as does the Tcl sizing tool under `sizing/`.
+elmsense sizes SRAM sense amplifiers on SKY130 from a written specification. It is proved on a real block: `sa_latch`, a latch-type voltage sense amplifier with isolated inputs, drawn in xschem and laid out by a Magic Tcl script, both of which read one sizes file (`design/sa_latch/sa_latch.sizes.tcl`). The project's own 6T bit cell, `sram_6t`, is drawn the same way and sets the pitch of the amplifier. The precharge and equalise stage and the 2:1 column mux follow in later releases, as does the Tcl sizing tool under `sizing/`.
 
 ## Commands
 
@@ -8,7 +8,7 @@ The main job builds the amplifier from source, signs it off against the default 
 
     make
 
-The tests build every netlist and layout from source, run the project's own tests, run `signoff run signoff/sense_amp.toml` whole and fail when it fails, print the specification table, then print the open items:
+The tests build every netlist and layout from source, run the project's own tests, check the matched pairs of the extracted amplifier (`layout/check_symmetry.tcl`, with the nominal offset beside it), run `signoff run signoff/sense_amp.toml` whole and fail when it fails, print the specification table, check the amplifier width against two bit cells (`layout/check_pitch.tcl`), then print the open items:
 
     make test
 
@@ -32,7 +32,7 @@ Before xschem or Magic runs, the build checks every device size in the sizes fil
 |---|---|
 | signoff | the project's sign-off: DRC, LVS, extraction and every specification row on the extracted netlist |
 | xschem | schematic and batch netlisting |
-| Magic | layout from Tcl, with the kit's device generators |
+| Magic | layout from Tcl, painted from the sizes file |
 | ngspice | every bench, run through `signoff sim` and `signoff run` |
 | tclsh, tcllib, tcltest | scripts and tests |
 
@@ -43,10 +43,11 @@ Before xschem or Magic runs, the build checks every device size in the sizes fil
 | Folder | Contents |
 |---|---|
 | design/sa_latch/ | schematic, symbol, sizes file, layout script; candidates/ holds the topology candidates, their table script and the energy split study |
-| layout/ | shared Magic Tcl procedures |
+| design/sram_6t/ | schematic, symbol, sizes file and layout script of the bit cell |
+| layout/ | painted device rows, channels and trunks (`strips.tcl`), the symmetry and pitch checks |
 | checks/ | build-time checks of sizes and netlists |
 | spec/ | bench conditions |
 | benches/ | ngspice testbenches run by signoff |
 | signoff/ | configuration, locked limits copy, pending list |
-| doc/ | topology choice and extracted figures, design review table, read path and sizing rules for the parts still to build |
-| tests/ | bench, offset and build tests, cases, fault patches, bench mutants |
+| doc/ | topology choice and extracted figures, amplifier layout, bit cell, design review table, read path and sizing rules for the parts still to build |
+| tests/ | bench, offset, build, symmetry, pitch and size point tests, cases, fixtures, fault patches, bench mutants |
