@@ -103,8 +103,8 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 14
      - At 1.2 V the RC-extracted layout finds no ``doutb`` edge inside the 1 ns SAE window at tt, a read at 6 mV resolves only after about 20 ns, and the offset bench voided all 80 low-supply samples.
      - medium
-     - The offset bench now decides every read at the end of the read cycle's own 1 ns SAE window and bisects the two decision edges apart once a read is undecided, so a slow amplifier gives a wide dead band and a figure instead of a void. At ff_cold and 1.2 V every sample now gives a figure, with a dead band of 71 mV to 101 mV. At ss_hot and 1.2 V neither end of the ±200 mV range decides within the window (a 200 mV read takes 1.21 ns), so that row still has no figure. Holding the 1.2 V read inside the window is left to the redrawn layout.
-     - ``tests/offset.test`` cases at 1.2 V and with a wide dead band; the stretch row offset_low_vdd at ss_hot and ff_cold.
+     - The offset bench now decides every read at the end of the read cycle's own 1 ns SAE window and bisects the two decision edges apart once a read is undecided, so a slow amplifier gives a wide dead band and a figure instead of a void. At ff_cold and 1.2 V every sample now gives a figure, with a dead band of 71 mV to 101 mV. At ss_hot and 1.2 V neither end of the ±200 mV range decides within the window (a 200 mV read takes 1.21 ns), so that row still has no figure. Holding the 1.2 V read inside the window was left to the redrawn layout, which is slower there: at tt and ss_hot it finds no output edge in either polarity, and at ff_cold 10 of 40 offset samples give a figure.
+     - ``tests/offset.test`` cases at 1.2 V and with a wide dead band, of which offset-low-vdd is a listed miss in ``tests/misses``; the stretch row offset_low_vdd at ss_hot and ff_cold.
    * - 15
      - The CI seeds give an offset sigma of 9.85 mV, a new seed gives 13.6 mV on 40 samples, and 200 samples give 11.33 mV, so a fresh 40-sample draw misses 12 mV about one time in four.
      - high

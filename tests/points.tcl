@@ -182,7 +182,8 @@ proc points::signoff {name folder} {
     set log $folder/signoff.out
     try {
         run signoff $log {^SIGNOFF } \
-            signoff run $config --only drc,lvs -D point=-$name -D build=$folder
+            signoff run $config --only drc,lvs -D point=-$name -D build=$folder \
+                -D netlist=$folder/netlist/{cell}.spice
     } on error message {
         outcome $message [read_text $log]
     }
