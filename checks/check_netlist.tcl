@@ -7,6 +7,7 @@
 # is checked here.
 
 source [file join [file dirname [file normalize [info script]]] device_rules.tcl]
+source [file join [file dirname [file normalize [info script]]] spice_lines.tcl]
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh check_netlist.tcl NETLIST"
@@ -24,17 +25,7 @@ close $channel
 # Logical lines
 # ----------------------------------------------------------------------
 
-# Each entry is {first_line_number text}, continuations joined
-set lines {}
-set number 0
-foreach line [split $text \n] {
-    incr number
-    if {[string match +* $line] && [llength $lines] > 0} {
-        lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-    } else {
-        lappend lines [list $number $line]
-    }
-}
+set lines [spice_lines $text]
 
 # ----------------------------------------------------------------------
 # Device lines

@@ -38,9 +38,9 @@ if {[catch {dict get $report figures} figures]} {
     give_up "$path: the report has no figures"
 }
 
-# Widths in um
+# Widths in um, as the rows width_CELL of the configuration report them
 foreach cell {sa_latch sram_6t} {
-    set name $cell.width_um
+    set name spec.width_$cell
     if {![dict exists $figures $name]} {
         give_up "$path: the report has no figure $name"
     }

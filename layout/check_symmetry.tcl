@@ -4,6 +4,8 @@
 # Usage: tclsh layout/check_symmetry.tcl NETLIST
 # Exits 0 on PASS, 1 on FAIL and 2 when the netlist cannot be checked.
 
+source [file join [file dirname [file normalize [info script]]] .. checks spice_lines.tcl]
+
 # Matched pairs, first member and second
 set pairs {{q qb} {x1 x2} {g1 g2} {dout doutb} {bl blb}}
 
@@ -77,18 +79,8 @@ close $channel
 # Logical lines
 # ----------------------------------------------------------------------
 
-# Each entry is {first_line_number text}, continuations joined
-set lines {}
-set number 0
-foreach line [split $text \n] {
-    incr number
-    if {[string match +* $line] && [llength $lines] > 0} {
-        lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-    } else {
-        lappend lines [list $number $line]
-    }
-}
-set last_line $number
+set lines [spice_lines $text]
+set last_line [llength [split $text \n]]
 
 # ----------------------------------------------------------------------
 # Subcircuit

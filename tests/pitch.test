@@ -70,7 +70,7 @@ test pitch-no-figures "a report without figures is not checked" -body {
 
 test pitch-no-amplifier "a report without the amplifier width is not checked" -body {
     lassign [check [case no_amplifier]] status text
-    list $status [verdict $text] [regexp {no figure sa_latch\.width_um} $text]
+    list $status [verdict $text] [regexp {no figure spec\.width_sa_latch} $text]
 } -result {2 {not checked} 1}
 
 test pitch-garbled-value "a width that is not a number is not checked" -body {
