@@ -25,7 +25,7 @@ export HOME := $(CURDIR)/build/home
 # Outputs of one cell, removed whenever an input of it is refused
 outputs = build/checks/$(1).sizes build/xschem/$(1).spice build/netlist/$(1).spice build/gds/$(1).gds
 
-.PHONY: all netlist gds signoff test test-benches symmetry pitch mutants pending topology clean
+.PHONY: all netlist gds signoff test test-benches symmetry pitch mutants pending topology views clean
 
 # ----------------------------------------------------------------------
 # Main job
@@ -143,6 +143,13 @@ mutants: netlist gds
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$' || true
+
+# PNG views of the built cells, committed under doc/
+PYTHON_EXE ?= python3
+
+views: gds
+	$(PYTHON_EXE) layout/render.py build/gds/sa_latch.gds doc/sa_latch.png 260 1340
+	$(PYTHON_EXE) layout/render.py build/gds/sram_6t.gds doc/sram_6t.png 300 800
 
 topology:
 	tclsh design/sa_latch/candidates/candidates.tcl

@@ -63,7 +63,7 @@ Sense Amplifier Layout in Stacked Rows
 .. figure:: sa_latch.png
    :width: 130px
 
-   The redrawn amplifier, its GDS rendered with the kit's KLayout layer properties (``klayout.lay.LayoutView`` under ``$PYTHON_EXE``). The array side is at the top.
+   The redrawn amplifier, rendered from its GDS with the kit's KLayout layer properties by ``make views`` (``layout/render.py``). The array side is at the top.
 
 The input and latch NMOS pairs are each split into two units and placed AB over BA, so a mirror about the cell's vertical axis maps every A unit onto a B unit and the two units of a device share a centroid with the other device's. The latch PMOS pair has W = 0.42 um, the kit minimum, so it cannot be split; it is placed mirror-symmetric in one row between dummies. Every dummy (D) shares the end diffusion of its row, has its gate tied to the row's supply on li and appears in the schematic (MDI1, MDI2, MDL1, MDL2, MDP1, MDP2), because its drain is a signal net and LVS cannot drop it. A ptap ring closes around the NMOS rows and an ntap ring around the n-well, each with a bar at the top and the bottom and tap strips at the sides, tied on metal1 at the bars.
 

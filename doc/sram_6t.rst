@@ -83,8 +83,10 @@ The layout is painted directly by the layout script, from the bottom up:
 
 The drains of each inverter are joined on met1. The bitlines and ``vss`` run on met2 over the full cell height, so cells stacked in a column join them by abutment. The nwell, the poly word line, the met1 rails and the met2 lines reach the cell edge to join their neighbours. Every other shape keeps half its spacing to the edge, and the implants that Magic grows around diffusion stay inside the cell.
 
-.. image:: sram_6t.png
+.. figure:: sram_6t.png
    :width: 160px
+
+   The bit cell, rendered from its GDS with the kit's KLayout layer properties by ``make views`` (``layout/render.py``).
 
 The bounding box of the GDS is 1.470 um wide and 4.665 um high (6.858 um\ :sup:`2`), so the sense amplifier pitch of two cells is 2.940 um. The width is set by the pull-up row, which its own nwell must enclose at the cell edge. The budget is given below.
 

@@ -14,7 +14,7 @@ The tests build every netlist and layout from source, run the project's own test
 
 `.ci/run` installs what CI needs (the Debian packages `tcl`, `tcllib`, `make` and `patch`) and runs `make test`.
 
-`make mutants` runs the bench tests on each bench mutant under `tests/mutants/` and fails if one survives. It is not part of CI.
+`make views` renders the PNG views of the built cells under `doc/`, and `make mutants` runs the bench tests on each bench mutant under `tests/mutants/` and fails if one survives. Neither is part of CI.
 
 ## Results and logs
 
