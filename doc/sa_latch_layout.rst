@@ -259,7 +259,7 @@ The redraw removed the asymmetry, met the area row and the symmetry check, and l
 
 So the wiring of ``q`` and ``qb`` sets delay, energy and dead band, and their mutual coupling (1.25 fF) sets most of the dead band. The latch then decides late within the 1 ns window, and its own mismatch weighs more in the input-referred offset. The same 40 CI samples with all wiring capacitance removed give a sigma of 9.1 mV against 17.46 mV. Each latch NMOS row, drawn alone with its channels and trunks and extracted by Magic with ``q`` and ``qb`` labelled, carries 0.33 fF to 0.36 fF between ``q`` and ``qb``, so the two rows hold 0.67 fF of the 1.25 fF. In one row, about 0.18 fF lies between the two gate stubs that cross in its channel and about 0.07 fF between each gate and the drain column beside it. Spreading the crossing stubs one level further apart lowered one row from 0.36 fF to 0.31 fF and left the whole layout at 1.25 fF, so it was not kept. The next step is a latch row whose cross-coupling is joined locally, each gate to the drain of the other row that lies on its own side, so that only one stub per net crosses the axis. The edited netlist copies and the single-row layouts of this section were made by scratch scripts that are not kept in the project.
 
-Four routings were tried on RC before this one landed, each at the iso6 sizes: metal2 trunks 0.26 um wide at 0.40 um pitch (380.0 ps and 384.8 ps, 116.8 fJ and 120.9 fJ), narrow trunks with SAE over the ring (351.4 ps to 361.5 ps, 106.9 fJ to 113.2 fJ, nominal offset +56 mV), the precharge and latch PMOS in one row (339.1 ps to 356.8 ps, 4.95 um wide), and the shield and nested levels of this layout with a free level in every crossing channel (346.0 ps, 119.4 um\ :sup:`2` painted, 125.6 um\ :sup:`2` with implants).
+Four routings were tried on RC before this one landed, each at the iso6 sizes: metal2 trunks 0.26 um wide at 0.40 um pitch (380.0 ps and 384.8 ps, 116.8 fJ and 120.9 fJ), narrow trunks with SAE over the ring (351.4 ps to 361.5 ps, 106.9 fJ to 113.2 fJ, nominal offset +56 mV), the precharge and latch PMOS in one row (339.1 ps to 356.8 ps, 4.95 um wide), and the shield and nested levels of this layout with a free level in every crossing channel (346.0 ps, 119.4 um\ :sup:`2` painted, 125.6 um\ :sup:`2` with implants). After it, five more changes were tried and not kept: ``q`` and ``qb`` on metal3 (349.7 ps, 1.58 fF between them), ``g1`` and ``g2`` on metal3 (346.6 ps, dead band 13.0 mV, 108.1 fJ), the latch and output rows turned so that no gate pads face each other (372.8 ps, 6.14 fF on ``q``), only the output PMOS row turned (360.0 ps) and the ``q`` and ``g`` trunks swapped (361.6 ps, dead band 12.7 mV). The two metal3 trials still had DRC errors when they were dropped.
 
 6. Size points
 ==============
