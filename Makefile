@@ -114,7 +114,7 @@ test: netlist gds test-benches symmetry
 test-benches: netlist gds
 	@mkdir -p $(HOME)
 	tclsh tests/run.tcl tests/table.test tests/benches.test tests/offset.test tests/build.test \
-	  tests/symmetry.test tests/pitch.test tests/points.test
+	  tests/symmetry.test tests/pitch.test tests/points.test tests/strips.test
 
 # Matched pairs of the RC-extracted amplifier, with the offset bench
 # run with mismatch off beside them as the nominal offset

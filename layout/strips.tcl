@@ -123,15 +123,22 @@ proc st::stack {names} {
     set stack $names
 }
 
+# Trunk places of a net, then options: -wide draws it as wide as its
+# via pads, which are long along it; -edge runs it to the top edge as a
+# port
 proc st::trunk {net args} {
     variable trunks
-    dict set trunks $net $args
-}
-
-# Trunk drawn wide, with via pads long along it
-proc st::wide_trunk {net} {
     variable wide
-    lappend wide $net
+    variable edge_ports
+    set places {}
+    foreach word $args {
+        switch -- $word {
+            -wide   {lappend wide $net}
+            -edge   {lappend edge_ports $net}
+            default {lappend places $word}
+        }
+    }
+    dict set trunks $net $places
 }
 
 # Supply trunks that shield one trunk from another, tied at the bars of
@@ -139,11 +146,6 @@ proc st::wide_trunk {net} {
 proc st::shield {net args} {
     variable shields
     dict set shields $net $args
-}
-
-proc st::edge_port {net} {
-    variable edge_ports
-    lappend edge_ports $net
 }
 
 # ----------------------------------------------------------------------
@@ -303,8 +305,18 @@ proc st::row_exits {name} {
             } else {
                 lappend exits [list $net $x $out stub $piece]
             }
-        } elseif {![dict get $row bar] && ![is_supply $net]} {
+        } elseif {[dict get $row bar]} {
+            continue
+        } elseif {![is_supply $net]} {
             lappend exits [list $net [snap [expr {($x0 + $x1) / 2.0}]] $toward stub $piece]
+        } else {
+            # A dummy gate is tied on li to the end column beside it, and
+            # nowhere else
+            set items [lindex $islands $island]
+            if {!(($index == 1 && [lindex $items 0] eq $net)
+                    || ($index == [llength $items] - 2 && [lindex $items end] eq $net))} {
+                error "row $name: a gate on $net must stand beside an end column on $net"
+            }
         }
     }
     if {[dict get $row bar]} {
@@ -341,9 +353,31 @@ proc st::partner {net} {
     return ""
 }
 
+# Index of the mirror image of exit index among exits, the exit of the
+# partner net at -x, or -1
+proc st::mirror {exits index} {
+    lassign [lindex $exits $index] net x
+    set other [partner $net]
+    if {$other eq ""} {
+        return -1
+    }
+    set found 0
+    foreach exit $exits {
+        if {[lindex $exit 0] eq $other && abs([lindex $exit 1] + $x) < 0.01} {
+            return $found
+        }
+        incr found
+    }
+    return -1
+}
+
+# Whether a net is the first of its pair, in name order
+proc st::first_of_pair {net} {
+    expr {[partner $net] ne "" && $net eq [lindex [lsort [list $net [partner $net]]] 0]}
+}
+
 # Levels of the exits of one half channel, counted from the row
 proc st::assign_levels {exits} {
-    variable pairs
     variable turns
 
     # Longest stubs first; of two mirror stubs that cross, the one that
@@ -374,18 +408,14 @@ proc st::assign_levels {exits} {
     set crossing {}
     for {set i 0} {$i < [llength $exits]} {incr i} {
         lassign [lindex $exits $i] net x direction kind
-        if {$kind ne "stub" || [partner $net] eq "" || $net ne [lindex [lsort [list $net [partner $net]]] 0]} {
+        set j [mirror $exits $i]
+        if {$kind ne "stub" || ![first_of_pair $net] || $j < 0 || [lindex $exits $j 3] ne "stub"} {
             continue
         }
-        for {set j 0} {$j < [llength $exits]} {incr j} {
-            lassign [lindex $exits $j] other other_x other_direction other_kind
-            if {$other eq [partner $net] && $other_kind eq "stub" && abs($other_x + $x) < 0.01} {
-                lassign [reach [lindex $exits $i]] low high
-                lassign [reach [lindex $exits $j]] other_low other_high
-                if {$low < $other_high && $other_low < $high} {
-                    lappend crossing [list $i $j [snap [expr {$high - $low}]]]
-                }
-            }
+        lassign [reach [lindex $exits $i]] low high
+        lassign [reach [lindex $exits $j]] other_low other_high
+        if {$low < $other_high && $other_low < $high} {
+            lappend crossing [list $i $j [snap [expr {$high - $low}]]]
         }
     }
     set crossing [lsort -real -decreasing -index 2 $crossing]
@@ -417,11 +447,8 @@ proc st::assign_levels {exits} {
             set free 1
             foreach used $taken {
                 lassign $used used_level used_net used_low used_high
-                if {$used_net eq $net || $low >= $used_high || $used_low >= $high} {
-                    continue
-                }
-
-                if {$used_level == $level} {
+                if {$used_level == $level && $used_net ne $net
+                        && $low < $used_high && $used_low < $high} {
                     set free 0
                     break
                 }
@@ -435,18 +462,12 @@ proc st::assign_levels {exits} {
     }
 
     # Turn the pairs whose mirror stubs took different levels
-    foreach exit $exits level $levels {
-        lassign $exit net x
-        set other [partner $net]
-        if {$other eq "" || $net ne [lindex [lsort [list $net $other]] 0]} {
-            continue
-        }
-        foreach mirror $exits mirror_level $levels {
-            if {[lindex $mirror 0] eq $other && abs([lindex $mirror 1] + $x) < 0.01 \
-                    && $mirror_level != $level} {
-                set key [lsort [list $net $other]]
-                dict set turns $key [expr {1 - [dict get $turns $key]}]
-            }
+    for {set i 0} {$i < [llength $exits]} {incr i} {
+        set net [lindex $exits $i 0]
+        set j [mirror $exits $i]
+        if {[first_of_pair $net] && $j >= 0 && [lindex $levels $i] != [lindex $levels $j]} {
+            set key [lsort [list $net [partner $net]]]
+            dict set turns $key [expr {1 - [dict get $turns $key]}]
         }
     }
     return $levels
@@ -456,13 +477,10 @@ proc st::assign_levels {exits} {
 # nets in the other half
 proc st::needs_gap {exits levels others} {
     set crossing {}
-    foreach exit $exits level $levels {
-        lassign $exit net x
-        foreach mirror $exits mirror_level $levels {
-            if {[lindex $mirror 0] eq [partner $net] && abs([lindex $mirror 1] + $x) < 0.01
-                    && $mirror_level != $level} {
-                lappend crossing $net [partner $net]
-            }
+    for {set i 0} {$i < [llength $exits]} {incr i} {
+        set j [mirror $exits $i]
+        if {$j >= 0 && [lindex $levels $i] != [lindex $levels $j]} {
+            lappend crossing [lindex $exits $i 0] [lindex $exits $j 0]
         }
     }
     if {[llength $crossing] == 0} {
@@ -481,15 +499,13 @@ proc st::needs_gap {exits levels others} {
 # that of its mirror stub, so that both nets of a pair carry equal li
 proc st::li_levels {exits levels} {
     set result {}
-    foreach exit $exits level $levels {
-        lassign $exit net x
-        set reach $level
-        foreach mirror $exits mirror_level $levels {
-            if {[lindex $mirror 0] eq [partner $net] && abs([lindex $mirror 1] + $x) < 0.01} {
-                set reach [expr {max($reach, $mirror_level)}]
-            }
+    for {set i 0} {$i < [llength $exits]} {incr i} {
+        set level [lindex $levels $i]
+        set j [mirror $exits $i]
+        if {$j >= 0} {
+            set level [expr {max($level, [lindex $levels $j])}]
         }
-        lappend result $reach
+        lappend result $level
     }
     return $result
 }
@@ -720,7 +736,7 @@ proc st::draw_row {name} {
     variable cut
     variable cut_side
     variable endcap
-    variable tap_space
+    variable tap_width
     variable pad_poly_y
     set row [dict get $rows $name]
     lassign [diff_layers [dict get $row type]] diff contact
@@ -795,7 +811,7 @@ proc st::draw_row {name} {
         }
 
         # Supply end: li out to the ring, and to a dummy gate beside it
-        set inner [expr {$ring - 0.29}]
+        set inner [expr {$ring - $tap_width}]
         set li_y0 [expr {$y0 + $cut_side - 0.08}]
         set li_y1 [expr {$y1 - $cut_side + 0.08}]
         if {$x < 0} {
@@ -826,7 +842,6 @@ proc st::draw_row {name} {
 
 proc st::draw_bar {name half} {
     variable rows
-    variable tap_width
     set row [dict get $rows $name]
     set y0 [dict get $row y0]
     set y1 [dict get $row y1]

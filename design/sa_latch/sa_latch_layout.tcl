@@ -102,16 +102,13 @@ st::trunk g1    -1.42
 st::trunk g2     1.42
 st::trunk dout  -0.45
 st::trunk doutb  0.45
-st::trunk bl    -0.71
-st::trunk blb    0.71
+st::trunk bl    -0.71 -edge
+st::trunk blb    0.71 -edge
 
 # SAE runs over the ring sides, with a vss shield between it and the
 # input gates, because its full swing kicks g1 and g2
-st::trunk sae   -2.135 2.135
-st::wide_trunk sae
+st::trunk sae   -2.135 2.135 -wide
 st::shield vss  -1.79 1.79
-st::edge_port bl
-st::edge_port blb
 
 st::build $cell
 st::ports {bl blb sae dout doutb vdd vss}

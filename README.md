@@ -50,4 +50,4 @@ Before xschem or Magic runs, the build checks every device size in the sizes fil
 | benches/ | ngspice testbenches run by signoff |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | topology choice and extracted figures, amplifier layout, bit cell, design review table, read path and sizing rules for the parts still to build |
-| tests/ | bench, offset, build, symmetry, pitch and size point tests, cases, fixtures, fault patches, bench mutants |
+| tests/ | bench, offset, build, symmetry, pitch, layout procedure and size point tests, cases, fixtures, fault patches, bench mutants |
