@@ -25,7 +25,7 @@ export HOME := $(CURDIR)/build/home
 # Outputs of one cell, removed whenever an input of it is refused
 outputs = build/checks/$(1).sizes build/xschem/$(1).spice build/netlist/$(1).spice build/gds/$(1).gds
 
-.PHONY: all netlist gds signoff test test-benches symmetry pitch mutants pending topology views clean
+.PHONY: all netlist gds signoff test test-benches symmetry mutants pending topology views clean
 
 # ----------------------------------------------------------------------
 # Main job
@@ -82,9 +82,9 @@ $(NETLISTS): build/netlist/%.spice: build/xschem/%.spice checks/check_netlist.tc
 	tclsh checks/check_netlist.tcl $<
 	cp $< $@
 
-# Layout, whose device sizes st::row checks as it draws them
+# Layout, whose device sizes tu::strip checks as it draws them
 $(LAYOUTS): build/gds/%.gds: design/$$*/$$*_layout.tcl design/$$*/$$*.sizes.tcl build/checks/%.sizes \
-		layout/strips.tcl $(RULES) | $(MAGICRC)
+		layout/turned.tcl $(RULES) | $(MAGICRC)
 	@rm -f $@
 	@mkdir -p build/gds build/magic/$* $(HOME)
 	cd build/magic/$* && CELL=$* ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC) \
@@ -108,13 +108,12 @@ signoff: netlist gds
 
 test: netlist gds test-benches symmetry
 	@$(MAKE) --no-print-directory signoff
-	@$(MAKE) --no-print-directory pitch
 	@$(MAKE) --no-print-directory pending
 
 test-benches: netlist gds
 	@mkdir -p $(HOME)
 	tclsh tests/run.tcl tests/table.test tests/benches.test tests/offset.test tests/build.test \
-	  tests/symmetry.test tests/pitch.test tests/points.test tests/strips.test
+	  tests/symmetry.test tests/points.test tests/turned.test
 
 # Matched pairs of the RC-extracted amplifier, with the offset bench
 # run with mismatch off beside them as the nominal offset
@@ -124,17 +123,6 @@ symmetry: netlist gds
 	tclsh layout/check_symmetry.tcl build/extracted/sa_latch.spice
 	@signoff sim $(CONFIG) offset --corner tt --samples 0 -j 1 --out build/nominal \
 	  | grep '^offset tt:' | sed 's/^offset tt:/nominal offset, mismatch off:/'
-
-# Amplifier width against two bit cells, from the widths that the last
-# signoff run measured.  A FAIL stands as a listed miss while its row is
-# in signoff/pending; a report that cannot be read always fails.
-PITCH_ROW := release1:cell:sa_latch_pitch
-
-pitch:
-	@status=0; tclsh layout/check_pitch.tcl build/signoff/sense_amp/report.json || status=$$?; \
-	  if [ $$status -eq 1 ] && grep -q '^$(PITCH_ROW) ' signoff/pending; then \
-	    echo "pitch: listed miss ($(PITCH_ROW) in signoff/pending)"; status=0; fi; \
-	  exit $$status
 
 mutants: netlist gds
 	@mkdir -p $(HOME)
@@ -148,7 +136,7 @@ pending:
 PYTHON_EXE ?= python3
 
 views: gds
-	$(PYTHON_EXE) layout/render.py build/gds/sa_latch.gds doc/sa_latch.png 260 1340
+	$(PYTHON_EXE) layout/render.py build/gds/sa_latch.gds doc/sa_latch.png 180 1400
 	$(PYTHON_EXE) layout/render.py build/gds/sram_6t.gds doc/sram_6t.png 300 800
 
 topology:

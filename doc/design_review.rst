@@ -33,8 +33,8 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 3
      - A quarter of a 1 um tail is below the smallest model bin, so the planted copy crashes instead of failing on delay.
      - high
-     - The tail is four separate fingers of 0.42/0.15. The patch ``tests/faults/tail_quarter.patch`` deletes three fingers in the schematic and the layout, and its copy simulates with no error. On the first layout the quarter tail reached 716.4 ps at ss_hot, inside the 800 ps limit. On the redrawn layout it reaches 807.7 ps against 618.6 ps without the fault, so delay_ss catches it, by about 1%. The tail is not slowed to catch it.
-     - ``[[fault]]`` tail_quarter (fails ``spec:delay_ss``); ``tests/benches.test`` case tail-quarter-log (no ngspice error in the copy's log).
+     - The tail is four separate fingers of 0.42/0.15, two in each half of the slice. On the first layout a quarter tail (three fingers deleted) reached 716.4 ps at ss_hot, inside the 800 ps limit, and on the stacked rows 807.7 ps. The layout at the pitch is a mirror image and cannot drop an odd count of fingers, so the patch ``tests/faults/tail_long.patch`` draws the four fingers four times as long through the sizes file, and its copy simulates with no error. delay_ss catches it. The tail is not slowed to catch it.
+     - ``[[fault]]`` tail_long (fails ``spec:delay_ss``); ``tests/benches.test`` case tail-long-log (no ngspice error in the copy's log).
    * - 4
      - Opening the equaliser's gate leaves a floating gate with no DC path, and ngspice stops on the operating point.
      - high
@@ -83,18 +83,18 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 10
      - C-only extraction signed off delay_tt at 290.3 ps and 294.9 ps, and RC extraction of the same layout gives 305.1 ps and 310.8 ps against 300 ps.
      - high
-     - Every cell is extracted with wire resistance (``parasitics = "rc"`` in the locked limits). delay_tt was open at 310.8 ps on the first layout and is open at 346.3 ps on the redrawn layout, whose ``q`` and ``qb`` wiring the amplifier layout document gives.
+     - Every cell is extracted with wire resistance (``parasitics = "rc"`` in the locked limits). delay_tt was open at 310.8 ps on the first layout, at 346.3 ps on the stacked rows and is open at 389.4 ps at the slice pitch, whose ``q`` and ``qb`` wiring the amplifier layout document gives. Shorting the wire resistors of the layout at the pitch lowers it to 361.4 ps.
      - ``sense_amp:spec:delay_tt`` on the RC netlists of ``signoff run``.
    * - 11
      - The tracks of the first layout are not mirrored. ``x1`` carries 38% more capacitance than ``x2`` (about +23 mV of offset) and the ``q`` and ``qb`` couplings cancel it by chance (about -22 mV).
      - high
-     - The redrawn layout mirrors every trunk and places the input and latch NMOS pairs AB over BA, and crossing stubs take nested levels (the amplifier layout document, section 2). Every pair passes the symmetry check within 1.6% and 0.051 fF, and the nominal offset is -0.20 mV.
+     - The layout at the slice pitch is drawn as a left half and its mirror image, with the input and latch NMOS pairs common-centroid across the two halves and crossing jumpers on two levels (the amplifier layout document, sections 1 and 2). Every pair passes the symmetry check within 0.9% and 0.071 fF, and the nominal offset is -1.71 mV.
      - ``make symmetry`` (``layout/check_symmetry.tcl`` with the nominal offset beside it); ``tests/symmetry.test``.
    * - 12
      - The first layout is 9.5 um wide, about twice the 4.4 um pitch of two logic-rule 6T columns.
      - high
-     - The bit cell is drawn 1.47 um wide, so the pitch is 2.94 um. The redrawn amplifier is 4.78 um wide in stacked rows. Its input rows alone need 3.41 um of diffusion, so it fits only with the devices turned across the column, which is not drawn yet.
-     - ``layout/check_pitch.tcl`` in ``make test`` with the stretch rows width_sa_latch and width_sram_6t; ``release1:cell:sa_latch_pitch`` in ``signoff/pending``.
+     - The bit cell is drawn 1.47 um wide, so the pitch is 2.94 um. The stacked rows were 4.78 um wide. The amplifier is now drawn with its devices turned across the slice and its ring sides shared with the neighbouring slices, 2.94 um wide at the slice boundary (3.47 um with the shared ring side), and the latch NMOS fingers are 0.55 um to fit.
+     - The row width_sa_latch and the goal ``slice_pitch_excess_um`` of ``signoff run``; the fault wide_slice; ``tests/points.test``.
    * - 13
      - The schematic gives 206 ps and 65 fJ where the RC-extracted layout gives 311 ps and 108 fJ, so hand figures from the devices alone cannot land within a factor of 1.5.
      - medium
@@ -103,7 +103,7 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 14
      - At 1.2 V the RC-extracted layout finds no ``doutb`` edge inside the 1 ns SAE window at tt, a read at 6 mV resolves only after about 20 ns, and the offset bench voided all 80 low-supply samples.
      - medium
-     - The offset bench now decides every read at the end of the read cycle's own 1 ns SAE window and bisects the two decision edges apart once a read is undecided, so a slow amplifier gives a wide dead band and a figure instead of a void. At ff_cold and 1.2 V every sample now gives a figure, with a dead band of 71 mV to 101 mV. At ss_hot and 1.2 V neither end of the ±200 mV range decides within the window (a 200 mV read takes 1.21 ns), so that row still has no figure. Holding the 1.2 V read inside the window was left to the redrawn layout, which is slower there: at tt and ss_hot it finds no output edge in either polarity, and at ff_cold 10 of 40 offset samples give a figure.
+     - The offset bench now decides every read at the end of the read cycle's own 1 ns SAE window and bisects the two decision edges apart once a read is undecided, so a slow amplifier gives a wide dead band and a figure instead of a void. At ff_cold and 1.2 V every sample now gives a figure, with a dead band of 71 mV to 101 mV. At ss_hot and 1.2 V neither end of the ±200 mV range decides within the window (a 200 mV read takes 1.21 ns), so that row still has no figure. Holding the 1.2 V read inside the window was left to the layout, which is slower there. The stacked rows found no output edge at tt and ss_hot, and the layout at the pitch finds none at any corner, so the offset bench at 1.2 V gives a figure in only 2 of its 80 samples at ss_hot and ff_cold.
      - ``tests/offset.test`` cases at 1.2 V and with a wide dead band, of which offset-low-vdd is a listed miss in ``tests/misses``; the stretch row offset_low_vdd at ss_hot and ff_cold.
    * - 15
      - The CI seeds give an offset sigma of 9.85 mV, a new seed gives 13.6 mV on 40 samples, and 200 samples give 11.33 mV, so a fresh 40-sample draw misses 12 mV about one time in four.
@@ -123,8 +123,8 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 18
      - With the output inverters below the input and tail rows at the pitch-matched width, ``q`` and ``qb`` each gain about 7 um of track, about 14 ps, for about 325 ps.
      - high
-     - The output rows sit between the latch NMOS and the latch PMOS rows. The redrawn block was timed on RC before it landed. At 4.78 um the rows stack 25.1 um high, so ``q`` and ``qb`` still carry 5.5 fF and 5.6 fF of wiring, and delay_tt stays open at 346.3 ps.
-     - ``sense_amp:spec:delay_tt`` on RC; ``release1:cell:sa_latch_pitch`` in ``signoff/pending``.
+     - The output strips sit between the latch NMOS and the latch PMOS strips. The block was timed on RC before it landed. At the pitch the strips stack 26.8 um high, so ``q`` and ``qb`` carry 5.87 fF of wiring each, 1.88 fF of it between them, and delay_tt stays open at 389.4 ps after seven routings (the amplifier layout document, section 5).
+     - ``sense_amp:spec:delay_tt`` on RC in ``signoff/pending``.
    * - 19
      - Bisecting each edge from the range ends costs 26 transients a sample against 14, and would put CI near 60 minutes on 2 cores.
      - medium
@@ -138,12 +138,12 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 21
      - A symmetry check that compares both members of a pair against the same third net fails a correctly mirrored layout by about 0.18 fF, and an ABBA row cannot be mirrored onto itself.
      - high
-     - The check compares one member's coupling to a net with the other member's coupling to that net's mirror partner, and the pairs are placed AB over BA in two rows.
-     - ``tests/symmetry.test``, whose mirrored case passes and whose planted cases fail; ``make symmetry`` on the redrawn layout.
+     - The check compares one member's coupling to a net with the other member's coupling to that net's mirror partner, and the pairs are placed AB over BA across the two halves of the slice.
+     - ``tests/symmetry.test``, whose mirrored case passes and whose planted cases fail; ``make symmetry`` on the layout at the pitch.
    * - 22
      - signoff renumbers devices, so a redrawn layout is a new draw of the seeded mismatch, and a met offset row can fail CI about one time in four.
      - high
-     - Every layout or size change is shown by 200 samples on a new seed, with sigma at most 11.0 mV so that the 95% upper bound stays at or under 12 mV. The redrawn layout gives 16.04 mV on seed 20261226, a miss that ``sense_amp:spec:offset_sigma`` carries in ``signoff/pending``.
+     - Every layout or size change is shown by 200 samples on a new seed, with sigma at most 11.0 mV so that the 95% upper bound stays at or under 12 mV. The stacked rows gave 16.04 mV on seed 20261226 and the layout at the pitch gives 15.37 mV on seed 20261227, a miss that ``sense_amp:spec:offset_sigma`` carries in ``signoff/pending``.
      - The 200-sample draws in section 3 of the topology choice and in section 5 of the amplifier layout document.
 
 2. Bench mutants

@@ -1,87 +1,125 @@
 ..  ----------------------------------------------------------------------
-..  sa_latch_layout.rst    Layout of the amplifier in stacked rows
+..  sa_latch_layout.rst    Layout of the amplifier at the slice pitch
 ..  ----------------------------------------------------------------------
 
-======================================
-Sense Amplifier Layout in Stacked Rows
-======================================
+====================================
+Sense Amplifier Layout at the Pitch
+====================================
 
 1. Floorplan
 ============
 
-``sa_latch`` is laid out by ``design/sa_latch/sa_latch_layout.tcl``, which paints every device from the sizes file with the procedures of ``layout/strips.tcl``. The devices stand in rows of shared diffusion, stacked from the array side down, with a channel of metal1 stubs between each pair of rows and vertical metal2 trunks that join the channels. The rows are listed below from the top of the cell.
+``sa_latch`` is laid out at the pitch of two bit cells, 2.94 um, by ``design/sa_latch/sa_latch_layout.tcl``, which paints every device from the sizes file with the procedures of ``layout/turned.tcl``. The devices are turned: each strip is a column of diffusion whose gates run across the slice, so the channel width lies along the slice's width and the fingers of a device stack along its height. The script describes the left half of the slice. The right half is its mirror image about the vertical axis, with every net of a pair replaced by its partner (``q`` by ``qb``, ``x1`` by ``x2``, ``g1`` by ``g2``, ``dout`` by ``doutb``, ``bl`` by ``blb``).
+
+The strips of the left half are listed below from the array side down. A finger width is the width of one finger. Columns and gates are given from the top of the strip down, with ``||`` for a break in the diffusion.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 8 44 34
+   :widths: 12 8 12 40 28
 
-   * - Row
+   * - Strip
      - Type
-     - Columns and gates, left to right
+     - Finger (um)
+     - Columns and gates of the left half
      - Notes
    * - pass
      - PMOS
-     - ``bl`` MPA1 ``g1`` | ``g2`` MPA2 ``blb``
-     - gates on SAE; ``bl`` and ``blb`` leave at the top edge
-   * - precharge
-     - PMOS
-     - ``q`` MR0 ``vdd`` MR1 ``qb``
-     - both gates on one poly bar
-   * - latch_p
-     - PMOS
-     - ``vdd`` D ``q`` MP1 ``vdd`` MP2 ``qb`` D ``vdd``
-     - a dummy at each end
-   * - output_p
-     - PMOS
-     - ``dout`` MOP1 ``vdd`` MOP2 ``doutb``
-     - beside the latch rows
-   * - output_n
-     - NMOS
-     - ``dout`` MON1 ``vss`` MON2 ``doutb``
-     - beside the latch rows
-   * - latch_a
-     - NMOS
-     - ``vss`` D ``q`` ML1 ``x1`` | ``x2`` ML2 ``qb`` D ``vss``
-     - latch NMOS, row A
-   * - latch_b
-     - NMOS
-     - ``vss`` D ``qb`` ML2 ``x2`` | ``x1`` ML1 ``q`` D ``vss``
-     - latch NMOS, row B
-   * - input_a
-     - NMOS
-     - ``vss`` D ``x1`` MI1 ``tail`` MI2 ``x2`` D ``vss``
-     - input pair, row A
-   * - input_b
-     - NMOS
-     - ``vss`` D ``x2`` MI2 ``tail`` MI1 ``x1`` D ``vss``
-     - input pair, row B
+     - w_pass / 2
+     - ``blb`` MPA2 ``g2`` MPA2 ``blb``
+     - gates on SAE, contacts outside; ``blb`` leaves on metal2 at the top edge
    * - tail
      - NMOS
-     - ``vss`` MT ``tail`` MT ``vss`` MT ``tail`` MT ``vss``
-     - four fingers on one poly bar
+     - w_tail
+     - ``vss`` MT ``tail`` MT ``vss``
+     - gates on SAE run across the axis to the right half
+   * - input
+     - NMOS
+     - w_input / 4
+     - ``vss`` D ``tail`` MI2 ``x2`` MI2 ``tail`` MI1 ``x1`` MI1 ``tail`` D ``vss``
+     - MI1 MI1 below MI2 MI2, mirrored to MI2 MI2 below MI1 MI1 on the right
+   * - latch_n
+     - NMOS
+     - w_latch_n / 2
+     - ``vss`` D ``x1`` ML1 ``q`` || ``x2`` ML2 ``qb`` D ``vss``
+     - ML2 below ML1 on the left, ML1 below ML2 on the right
+   * - output_n
+     - NMOS
+     - w_out_n
+     - ``vss`` MON1 ``dout``
+     - gate contact inside the strip
+   * - output_p
+     - PMOS
+     - w_out_p / 2
+     - ``vdd`` MOP1 ``dout`` MOP1 ``vdd``
+     - gate contacts inside the strip
+   * - latch_p
+     - PMOS
+     - w_latch_p
+     - ``vdd`` MP1 ``q`` D ``vdd``
+     - the dummy's gate runs across the axis to ``vdd``
+   * - precharge
+     - PMOS
+     - w_precharge
+     - ``q`` MR0 ``vdd``
+     - the gate runs across the axis to SAE
 
 .. figure:: sa_latch.png
-   :width: 130px
+   :width: 110px
 
-   The redrawn amplifier, rendered from its GDS with the kit's KLayout layer properties by ``make views`` (``layout/render.py``). The array side is at the top.
+   The amplifier, rendered from its GDS with the kit's KLayout layer properties by ``make views`` (``layout/render.py``). The array side is at the top.
 
-The input and latch NMOS pairs are each split into two units and placed AB over BA, so a mirror about the cell's vertical axis maps every A unit onto a B unit and the two units of a device share a centroid with the other device's. The latch PMOS pair has W = 0.42 um, the kit minimum, so it cannot be split; it is placed mirror-symmetric in one row between dummies. Every dummy (D) shares the end diffusion of its row, has its gate tied to the row's supply on li and appears in the schematic (MDI1, MDI2, MDL1, MDL2, MDP1, MDP2), because its drain is a signal net and LVS cannot drop it. A ptap ring closes around the NMOS rows and an ntap ring around the n-well, each with a bar at the top and the bottom and tap strips at the sides, tied on metal1 at the bars.
+Each device of the input and latch NMOS pairs has fingers in both halves, and a mirror about the axis maps every finger of one device onto a finger of the other. The two fingers of a latch NMOS device lie in opposite halves at opposite heights, so the pair is common-centroid, AB over BA. The input pair is placed AABB over BBAA in the same way. The latch PMOS devices have the kit's minimum width, so each has one finger, mirrored about the axis beside a dummy. Every dummy (D) appears in the schematic: MDI1 to MDI4 (drain ``tail``), MDL1 to MDL4 (drains ``q``, ``qb``, ``x1``, ``x2``) and MDP1 and MDP2 (drains ``q`` and ``qb``), each with its gate on its supply.
 
-2. Mirrored routing
+A ptap ring closes around the NMOS strips and an ntap ring around each of the two n-wells. Each ring has a tap bar at its top and bottom, and its sides lie on the slice boundary, centred on it, so that neighbouring slices share them. The vdd rails run in metal1 over the ring sides for the whole height, tied to the n-well rings, and every tap bar carries metal1 with contacts, broken where a track of another net crosses it. The latch NMOS fingers are 0.55 um because the gate contacts outside the strip must keep 0.235 um (licon.9 with psdm.5a) from the ptap ring and 0.19 um (licon.14) from the strip, which leaves 0.555 um for a finger. The iso6 sizes file therefore sets w_latch_n to 1.1 um, where the topology table has 1.2 um.
+
+2. Tracks and joins
 ===================
 
-Every trunk has a mirror partner about the axis, and the trunks are placed as follows: ``tail`` on the axis, ``x1`` and ``x2`` (and in the output rows ``dout`` and ``doutb``) at ±0.45 um, ``q`` and ``qb`` at ±0.90 um, ``g1`` and ``g2`` at ±1.42 um, a ``vss`` shield at ±1.79 um and SAE over the ring sides at ±2.135 um. SAE is therefore never between ``q`` and ``qb`` and never beside one net of a pair only. The shield was added after the offset bench with mismatch off read +19 mV, of which 18 mV went away when the SAE couplings of ``g1`` and ``g2`` were removed from a copy of the extracted netlist. SAE swings by the full supply while the input gates float, so even a matched coupling of 1.5 fF kicks the gates by about 180 mV.
+Each half has three vertical metal1 tracks, and the axis a fourth. O (±1.065 um) lies over the gate contacts outside the strips, M (±0.68 um) over the strips, I (±0.34 um) at their inner edges and C on the axis. C carries only nets that are their own mirror image (``tail``, the SAE and dummy gates that run across the axis, and a ``vdd`` tie). A contact leaves its strip on li to a track, and tracks are joined across the axis by metal2 jumpers. The build refuses two nets whose metal1 pieces meet on one track.
 
-Because of the common centroid, one row of each pair connects across the axis, so two mirror stubs of a pair cross in its channel on two levels. The levels are assigned so that the crossing is mirror-consistent:
+The nets sit on the tracks as follows.
 
-- crossing pairs take nested levels, longest outermost, so that ``q`` runs beside ``x1`` where ``qb`` runs beside ``x2``;
-- the pair that took the lower level in one channel takes the upper level in the next;
-- the li drop of each stub runs as far as that of its mirror stub, and the two trunks of a pair span the same height;
-- a free level separates a channel half with crossing stubs from the other half where that half holds stubs of other nets.
+.. list-table::
+   :header-rows: 1
 
-An XOR of the GDS against its own mirror image differs only in the metal1 stubs, contacts and vias of the five channels where a pair crosses, each by one level (0.40 um).
+   * - Region
+     - O
+     - M
+     - I
+   * - pass, tail
+     - SAE gate contacts
+     - ``blb`` (pass)
+     - ``g2``, down from the pass strip
+   * - input
+     - ``g2`` above the middle, ``g1`` below
+     - ``x1``, down from its column
+     - ``x2``, down from its column
+   * - latch_n
+     - ``qb`` above the break, ``q`` below
+     - ``x1`` down to its column, then ``q``
+     - ``x2`` down to its column, then ``qb``
+   * - output_n to precharge
+     - ``dout``, down to the bottom edge
+     - ``q``
+     - gate stubs of each strip
 
-3. Checks
+The common centroid puts each net of a pair in both halves, so each pair crosses the axis. The crossings are listed below. Where two jumpers of a pair overlap, they take two levels 0.45 um apart, and the order of the levels is the only departure from the mirror image.
+
+- ``g1`` and ``g2`` cross in the tall middle ``tail`` column of the input strip, on four levels, each through the M track of the other half.
+- ``x1`` and ``x2`` are joined across the axis between the input and latch strips.
+- ``q`` and ``qb`` are joined across the axis in the break of the latch strip, on three levels, and again below it, so that below the latch each half carries one of them on its M track.
+- The latch PMOS gates reach the other half's M track on two jumpers above the latch PMOS strip.
+
+SAE runs in metal3 over the O tracks at ±1.065 um, so it is never between ``q`` and ``qb`` and the two trunks see mirrored neighbours. It drops to the gate contacts of the pass and tail strips on the O tracks and to the precharge gate on the axis through a metal2 bar. Magic does not stack a via1 on an mcon reliably (a via1 over the column contact of a 0.42 um pass finger wrote no cut), so every via1 stands beside the contact that it meets.
+
+3. Width and pitch
+==================
+
+The amplifier's GDS bounding box is 3.47 um wide and 26.825 um high (93.1 um\ :sup:`2`). Its ring sides are centred on the slice boundary, so the box reaches past the 2.94 um pitch by one ring side (0.17 um of tap) and the n-well beyond each half (0.18 um each, difftap.10), 0.53 um in all, which the neighbouring slices share. The configuration holds the width in two places. The row width_sa_latch bounds ``sa_latch.width_um`` at 3.47 um, and the goal ``slice_pitch_excess_um`` computes the width less 0.53 um less two widths of ``sram_6t`` as drawn and bounds it at zero (within half a grid step), so a wider redraw or a wider bit cell fails ``signoff run``. The fault ``wide_slice`` moves the ring sides 0.05 um out and is caught by the row.
+
+The pitch bounds the finger widths. A strip with gate contacts outside it holds fingers of at most 0.555 um (NMOS) or 0.51 um (PMOS), a strip with gate contacts inside holds at most 0.57 um (NMOS) or 0.525 um (PMOS), and the kit's minimum is 0.42 um. With the finger counts of section 1, the layout draws w_input from 1.68 um to 2.22 um, w_latch_n from 0.84 um to 1.11 um, w_pass from 0.84 um to 1.02 um, w_out_p from 0.84 um to 1.05 um, w_latch_p from 0.42 um to 0.525 um, w_out_n from 0.42 um to 0.57 um, w_tail from 0.42 um to 0.555 um and w_precharge from 0.42 um to 0.795 um, at any length the kit allows. Outside that window the layout script stops with a message that names the strip. iso5 of the topology table has 1 um input fingers and is refused.
+
+4. Checks
 =========
 
 ``layout/check_symmetry.tcl`` reads the RC-extracted netlist, sums the pieces of every net and compares each pair. ``make symmetry`` (part of ``make test``) extracts the amplifier with ``signoff extract``, runs the check and prints the offset bench with mismatch off beside it. The run on this layout is given below.
@@ -96,138 +134,156 @@ An XOR of the GDS against its own mirror image differs only in the metal1 stubs,
      - Worst mirrored coupling (fF)
      - Verdict
    * - ``q``/``qb``
-     - 5.583
-     - 5.661
-     - -1.40
-     - -0.048 (``g1``/``g2``)
+     - 5.867
+     - 5.869
+     - -0.03
+     - +0.036 (``x1``/``x2``)
      - PASS
    * - ``x1``/``x2``
-     - 3.067
-     - 3.053
-     - +0.46
-     - +0.044 (``g1``/``g2``)
+     - 3.624
+     - 3.592
+     - +0.89
+     - +0.070 (``g1``/``g2``)
      - PASS
    * - ``g1``/``g2``
-     - 5.688
-     - 5.715
-     - -0.47
-     - -0.051 (``tail``)
+     - 3.843
+     - 3.813
+     - +0.79
+     - -0.071 (``vdd``)
      - PASS
    * - ``dout``/``doutb``
-     - 0.853
-     - 0.853
-     - -0.01
+     - 1.865
+     - 1.865
+     - +0.02
      - 0.000
      - PASS
    * - ``bl``/``blb``
-     - 0.485
-     - 0.485
+     - 0.616
+     - 0.616
      - 0.00
      - 0.000
      - PASS
 
-With mismatch off the extracted layout gives a nominal offset of +0.05 mV and a dead band of 13.7 mV (``signoff sim signoff/sense_amp.toml offset --corner tt --samples 0``). The first layout gave +1.81 mV as the sum of about +23 mV from ``x1`` and -22 mV from the ``q`` and ``qb`` couplings. The dead band is wider than the first layout's 7.96 mV. Removing the ``q`` to ``qb`` coupling (1.26 fF) from a copy of the extracted netlist narrows it to 4.9 mV.
+With mismatch off the extracted layout gives a nominal offset of -1.71 mV and a dead band of 14.11 mV (``signoff sim signoff/sense_amp.toml offset --corner tt --samples 0``).
 
-4. Width and pitch
-==================
+5. Three layouts
+================
 
-The amplifier is 4.78 um wide and 25.09 um high (119.9 um\ :sup:`2`), measured on the GDS bounding box, where the implants that Magic adds reach 0.125 um past the painted ring. The bit cell ``sram_6t`` came out 1.47 um wide, so two columns give a pitch of 2.94 um and the amplifier is 1.84 um too wide. The widest rows are the input rows, whose four gates of 0.5 um and five contact columns need 3.41 um of diffusion, and the ring sides add 1.12 um. A row of this kind cannot reach 2.94 um at the iso6 sizes. Turning the devices so that their gates run across the column, with the fingers of each pair stacked along it, would fit, but the strip procedures do not draw that yet, so ``release1:cell:sa_latch_pitch`` stays open in ``signoff/pending``.
-
-The width is bound in two places. The specification table prints ``sa_latch.width_um`` and ``sram_6t.width_um`` in the stretch rows width_sa_latch and width_sram_6t, and ``layout/check_pitch.tcl`` holds the amplifier to two cell widths from the figures of the last ``signoff run`` in ``make test``. A FAIL stands as a listed miss only while ``release1:cell:sa_latch_pitch`` is in ``signoff/pending``, and a report that cannot be read fails. The bound is an own check because ``signoff/pending`` may not hold a row of the specification table that the locked list does not name.
-
-5. First and new layout
-=======================
-
-The table below sets the first layout (commit e445f75) beside this one, both at the iso6 sizes and on RC extraction. Each figure names the run that made it.
+The table below sets the first layout (commit e445f75), the stacked-row layout of commit 8d8ad83 and this layout side by side. All three are on RC extraction, the first two at w_latch_n = 1.2 um and this one at 1.1 um. Each figure names the run that made it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 30
+   :widths: 30 16 16 16 22
 
    * - Figure
      - First layout
-     - Redrawn layout
+     - Stacked rows
+     - At the pitch
      - Run
    * - Width x height (um), GDS bounding box
      - 9.50 x 13.05
      - 4.78 x 25.09
+     - 3.47 x 26.825
      - ``signoff run``, figure ``sa_latch.width_um``
+   * - Width at the slice boundary (um, two bit cells 2.94)
+     - 9.50
+     - 4.78
+     - 2.94
+     - the bounding box less the shared ring side
    * - Area (um\ :sup:`2`, stretch row area at most 120)
      - 124.0
      - 119.9
+     - 93.1
      - ``signoff run``, figure ``sa_latch.area_um2``
    * - Wiring of ``q`` / ``qb`` (fF)
      - 5.12 / 5.00
      - 5.51 / 5.60
+     - 5.87 / 5.87
      - ``make symmetry``
    * - Wiring of ``x1`` / ``x2`` (fF)
      - 2.13 / 1.45
      - 2.98 / 2.96
+     - 3.62 / 3.59
      - ``make symmetry``
    * - Wiring of ``g1`` / ``g2`` (fF)
      - 3.37 / 3.41
      - 5.48 / 5.51
+     - 3.84 / 3.81
      - ``make symmetry``
    * - Wiring of ``dout`` / ``doutb`` (fF)
      - 1.20 / 1.20
      - 0.85 / 0.85
+     - 1.87 / 1.87
      - ``make symmetry``
    * - Wiring of ``bl`` / ``blb`` (fF)
      - 0.41 / 0.40
      - 0.49 / 0.49
+     - 0.62 / 0.62
      - ``make symmetry``
    * - Symmetry check
      - FAIL (``q``/``qb``, ``x1``/``x2``, ``g1``/``g2``)
+     - PASS
      - PASS
      - ``make symmetry``
    * - Nominal offset, dead band (mV)
      - +1.81, 7.96
      - -0.20, 14.06
+     - -1.71, 14.11
      - ``signoff sim ... offset --samples 0``
    * - Offset sigma, CI seeds, 40 samples (mV, limit 12)
      - 9.31
      - 17.46 *
+     - 16.63 *
      - ``signoff run``
    * - Offset sigma, CI seeds, 200 samples (mV)
      - 11.03
      - 17.09 *
+     - 17.31 *
      - ``signoff sim ... offset --samples 200``
    * - Offset sigma, new seed (mV)
      - 13.39 * (40 samples, seed 20261225)
      - 16.04 * (200 samples, seed 20261226)
+     - 15.37 * (200 samples, seed 20261227)
      - ``signoff sim ... offset --samples N --seed S``
    * - delay_tt (ps, limit 300)
      - 305.1 / 310.8 *
      - 345.6 / 346.3 *
+     - 380.7 / 389.4 *
      - ``signoff run``
    * - delay_ss (ps, limit 800)
      - 526.7 / 542.1
      - 613.0 / 617.3
+     - 719.0 / 773.7
      - ``signoff run``
    * - energy_tt (fJ, limit 100)
      - 102.2 / 108.3 *
      - 102.9 / 106.0 *
+     - 110.0 / 115.0 *
      - ``signoff run``
    * - Kickback, worst corner (mV, limit 50)
      - 12.0
      - 10.3
+     - 13.6
      - ``signoff run``
    * - Sense at 1.2 V, tt (ps, ``dout`` / ``doutb``)
      - 813.5 / none
+     - none / none
      - none / none
      - ``signoff sim ... sense --corner tt --at vdd=1.2``
    * - Sense at 1.2 V, ss_hot (ps)
      - 966.7 / none
      - none / none
+     - none / none
      - ``signoff sim ... sense --corner ss_hot --at vdd=1.2``
    * - Sense at 1.2 V, ff_cold (ps)
      - 621.9 / 685.7
      - 918.6 / 1000.8
+     - none / none
      - ``signoff sim ... sense --corner ff_cold --at vdd=1.2``
 
-An asterisk marks a figure past its limit, and "none" a read whose output found no 50% crossing in its cycle. The first layout's figures come from the runs recorded in section 3 of the topology choice and, for the sense bench at 1.2 V, from the same ``signoff sim`` command on its RC extraction at commit e445f75. The redrawn layout's figures come from ``signoff run signoff/sense_amp.toml`` and the commands named, on this commit.
+An asterisk marks a figure past its limit, and "none" a read whose output found no 50% crossing in its cycle. The first two columns come from the runs recorded at their commits. This layout's figures come from ``signoff run signoff/sense_amp.toml`` and the commands named, on the commit that brought it.
 
-The redraw removed the asymmetry, met the area row and the symmetry check, and lowered the kickback, but it is slower and its offset is wider. The table below splits the wiring cost of the redrawn layout at tt. Each line zeroes one group of wiring capacitors in a copy of the RC-extracted netlist and reruns the bench decks that ``signoff sim`` wrote (ngspice on ``run.sp`` with the edited ``cells.spice``).
+At the pitch the amplifier is 22% smaller in area than the stacked rows and still symmetric, but it is slower and uses more energy. The table below splits the wiring cost at tt. Each line zeroes one group of wiring capacitors, or shorts the wire resistors, in a copy of the RC-extracted netlist and reruns the sense deck that ``signoff sim`` wrote (ngspice on ``run.sp`` with the edited ``cells.spice``).
 
 .. list-table::
    :header-rows: 1
@@ -235,38 +291,48 @@ The redraw removed the asymmetry, met the area row and the symmetry check, and l
    * - Copy of the extracted netlist
      - delay_tt (ps)
      - energy_tt (fJ)
-     - Dead band (mV)
    * - as extracted
-     - 345.6 / 346.3
-     - 102.9 / 106.0
-     - 14.06
+     - 380.7 / 389.4
+     - 110.0 / 115.0
    * - all wiring capacitance removed
-     - 231.3 / 232.0
-     - 67.2 / 70.6
-     - 1.22
+     - 228.2 / 227.3
+     - 66.1 / 69.8
    * - ``q`` and ``qb`` wiring removed
-     - 234.0 / 234.2
-     - 81.2 / 84.4
-     - 0.59
+     - 241.8 / 240.6
+     - 82.1 / 86.2
    * - ``q`` to ``qb`` coupling removed
-     - 309.2 / 310.1
-     - 96.7 / 99.7
-     - 4.69
-   * - wire resistance removed
-     - 314.6 / 315.4
-     - 105.0 / 107.9
-     - 12.74
+     - 318.8 / 327.6
+     - 103.1 / 107.7
+   * - ``dout`` and ``doutb`` wiring removed
+     - 331.2 / 339.0
+     - 98.8 / 103.9
+   * - couplings to ``vdd`` and ``vss`` removed
+     - 325.9 / 334.9
+     - 88.7 / 94.7
+   * - ``x1`` and ``x2`` wiring removed
+     - 370.6 / 378.0
+     - 107.6 / 111.7
+   * - wire resistance shorted
+     - 353.2 / 361.4
+     - 111.0 / 115.9
 
-So the wiring of ``q`` and ``qb`` sets delay, energy and dead band, and their mutual coupling (1.25 fF) sets most of the dead band. The latch then decides late within the 1 ns window, and its own mismatch weighs more in the input-referred offset. The same 40 CI samples with all wiring capacitance removed give a sigma of 9.1 mV against 17.46 mV. Each latch NMOS row, drawn alone with its channels and trunks and extracted by Magic with ``q`` and ``qb`` labelled, carries 0.33 fF to 0.36 fF between ``q`` and ``qb``, so the two rows hold 0.67 fF of the 1.25 fF. In one row, about 0.18 fF lies between the two gate stubs that cross in its channel and about 0.07 fF between each gate and the drain column beside it. Spreading the crossing stubs one level further apart lowered one row from 0.36 fF to 0.31 fF and left the whole layout at 1.25 fF, so it was not kept. The next step is a latch row whose cross-coupling is joined locally, each gate to the drain of the other row that lies on its own side, so that only one stub per net crosses the axis. The edited netlist copies and the single-row layouts of this section were made by scratch scripts that are not kept in the project.
+So the wiring of ``q`` and ``qb`` still sets the delay and energy, as it did in the stacked rows. Of their 5.87 fF each, 1.88 fF lies between them, 1.48 fF to the n-wells and ``vdd``, 0.99 fF to ``vss``, 0.65 fF to the output of their own inverter (``dout`` beside ``q``) and 0.33 fF to SAE. Magic's extraction counts side coupling out to 8 um (``sidehalo``), so parallel tracks couple even across the slice: two 10 um metal1 lines couple 1.13 fF at 0.14 um, 0.47 fF at 0.68 um and 0.27 fF at 1.36 um. Cut into three windows and extracted with Magic with ``q`` and ``qb`` labelled, ``q`` carries 2.45 fF in the lower n-well (1.14 fF of it to the well), 1.10 fF between the wells and the latch, and 2.04 fF in the latch strip, and ``q`` to ``qb`` is 0.54 fF, 0.43 fF and 0.56 fF in the three.
 
-Four routings were tried on RC before this one landed, each at the iso6 sizes: metal2 trunks 0.26 um wide at 0.40 um pitch (380.0 ps and 384.8 ps, 116.8 fJ and 120.9 fJ), narrow trunks with SAE over the ring (351.4 ps to 361.5 ps, 106.9 fJ to 113.2 fJ, nominal offset +56 mV), the precharge and latch PMOS in one row (339.1 ps to 356.8 ps, 4.95 um wide), and the shield and nested levels of this layout with a free level in every crossing channel (346.0 ps, 119.4 um\ :sup:`2` painted, 125.6 um\ :sup:`2` with implants). After it, five more changes were tried and not kept: ``q`` and ``qb`` on metal3 (349.7 ps, 1.58 fF between them), ``g1`` and ``g2`` on metal3 (346.6 ps, dead band 13.0 mV, 108.1 fJ), the latch and output rows turned so that no gate pads face each other (372.8 ps, 6.14 fF on ``q``), only the output PMOS row turned (360.0 ps) and the ``q`` and ``g`` trunks swapped (361.6 ps, dead band 12.7 mV). The two metal3 trials still had DRC errors when they were dropped.
+Six other routings of the turned strips were built and timed on RC at tt before this one was kept. Each is listed with its delay in the two polarities.
+
+- ``q`` and ``qb`` both on the M and I tracks of each half through the lower n-well: 393.6 / 383.5 ps, 113.4 fJ, ``q`` to ``qb`` 2.60 fF. The signoff run of that layout gave an offset sigma of 18.13 mV.
+- One net per half below the latch, with the latch PMOS gates joined across: 391.8 ps, 115.4 fJ, ``q`` to ``qb`` 1.97 fF.
+- The same with the long jumpers at minimum metal2 width: 389.0 ps. This is the layout kept.
+- Each half's output inverter driven by the other half's net, so that ``doutb`` runs beside ``q``: 402.3 ps, ``q`` to ``qb`` 2.77 fF.
+- A vss shield on the axis from the latch down to the output NMOS: 392.3 ps, ``q`` to ``qb`` 1.74 fF, nominal offset -4.00 mV.
+- The latch PMOS above the output PMOS, taking ``qb`` down its I track from the latch NMOS: 397.2 ps, ``q`` to ``qb`` 2.82 fF.
+
+The edited netlist copies, window extractions and trial layouts of this section were made by scratch scripts that are not kept in the project. Closing delay_tt at the pitch needs less wiring on ``q`` and ``qb`` than any of these routings leaves, or smaller devices on those nets, which is a question for the sizing tool with the pitch and the wiring as inputs.
 
 6. Size points
 ==============
 
-The layout script draws any size point of the search grid. ``tests/points.test`` builds two more points from ``tests/cases`` and signs off DRC and LVS on each with ``signoff run signoff/sense_amp.toml --only drc,lvs -D point=-NAME -D build=build/points/NAME``.
-
-The table below gives the two points and their result (``tclsh tests/points.tcl``).
+The layout script draws any size point of the window of section 3. ``tests/points.test`` builds two more points from ``tests/cases`` and signs off DRC and LVS on each with ``signoff run signoff/sense_amp.toml --only drc,lvs -D point=-NAME -D build=build/points/NAME``. The table below gives the two points and their result (``tclsh tests/points.tcl``).
 
 .. list-table::
    :header-rows: 1
@@ -280,33 +346,33 @@ The table below gives the two points and their result (``tclsh tests/points.tcl`
      - GDS (um)
      - DRC
      - LVS
-   * - iso5
-     - 4.0/0.5
-     - 2.0/0.5
-     - 0.7/0.5
-     - 0.6/0.15
-     - 2.0/0.15
-     - 5.340 x 29.345
+   * - long
+     - 2.2/0.6
+     - 1.1/0.45
+     - 0.5/0.4
+     - 0.5/0.15
+     - 1.0/0.15
+     - 3.470 x 28.090
      - PASS
      - PASS
-   * - small
-     - 1.2/0.35
+   * - short
+     - 1.7/0.35
      - 0.84/0.25
      - 0.42/0.2
      - 0.42/0.15
      - 0.84/0.15
-     - 4.560 x 23.765
+     - 3.470 x 25.475
      - PASS
      - PASS
 
-A third case, ``tests/cases/sa_latch_sizes_narrow.tcl``, sets an input unit of 0.41 um and must stop the layout with a message that names the sizes file. The points are checked for DRC and LVS only. Their benches were not run.
+Two more cases must stop the layout with a message: ``narrow`` sets input fingers of 0.205 um, under the kit's minimum, and ``iso5`` input fingers of 1 um, too wide for the pitch. The points are checked for DRC and LVS only. Their benches were not run.
 
 7. Faults
 =========
 
-The three planted faults of the amplifier are patches under ``tests/faults/`` on the new layout script, and ``signoff run`` applies each to a copy. ``latch_short`` puts the ``qb`` trunk on the ``q`` track and ``input_length`` draws one unit of MI1 0.01 um long, both in the layout only, and LVS fails on each. ``tail_quarter`` removes three of the four tail fingers from the schematic and the layout. Its copy reaches 803.6 ps and 807.7 ps at ss_hot against 614.7 ps and 618.6 ps without the fault, so delay_ss (800 ps) catches it, by about 1%. On the first layout the same fault reached 716.4 ps and was not caught. ``signoff run`` reports the three faults caught (faults 3 of 3 passed).
+The four planted faults of the amplifier are patches under ``tests/faults/`` on the layout script, the library of turned strips and the sizes file, and ``signoff run`` applies each to a copy. ``latch_short`` bridges the ``q`` and ``qb`` tracks below the latch and ``input_length`` draws one input finger 0.01 um long, both in the layout only, and LVS fails on each. ``tail_long`` draws the four tail fingers four times as long (0.6 um) through the sizes file, in the schematic and the layout alike, and delay_ss (800 ps) catches it. The mirror image allows no odd count of tail fingers, so the earlier fault that removed three of four could not be redrawn, and a copy with two of the four removed lost its SAE contact in the layout and failed LVS, so it was not kept as a fault. ``wide_slice`` is caught by the row width_sa_latch. ``signoff run`` reports the four faults caught (faults 4 of 4 passed).
 
 8. Not run
 ==========
 
-The layout was not redrawn with the devices turned across the column, so the pitch row stays open. The sense bench at 1.2 V was run once for each layout and corner, and the offset bench at 1.2 V (stretch row offset_low_vdd) gives figures at ff_cold only. The size points were checked for DRC and LVS only. The bit cell's margins and the pattern test come with the read-path slice.
+The sense bench at 1.2 V was run once at each corner and found no output edge at any of them, and the offset bench at 1.2 V (stretch row offset_low_vdd) gives a figure in 2 of its 80 samples. The size points were checked for DRC and LVS only. The slice was not tiled with a neighbour, so the shared ring sides and rails were checked only as drawn in one cell. The bit cell's margins and the pattern test come with the read-path slice.

@@ -115,11 +115,11 @@ test standby-levels "standby holds SAE and both outputs low and the lines at VDD
 # Planted faults
 # ----------------------------------------------------------------------
 
-# A quarter tail must slow the ss read, never crash it.
-test tail-quarter-log "the tail_quarter copy simulates with no ngspice error" -body {
-    set copy [faulty_copy tail_quarter {netlist}]
-    set text [exec_in $copy simulate sense ss_hot tail_quarter --schematic]
-    set logs [glob -nocomplain $copy/build/tests/tail_quarter/spec/sense/*/run.log]
+# A long tail must slow the ss read, never crash it.
+test tail-long-log "the tail_long copy simulates with no ngspice error" -body {
+    set copy [faulty_copy tail_long {netlist}]
+    set text [exec_in $copy simulate sense ss_hot tail_long --schematic]
+    set logs [glob -nocomplain $copy/build/tests/tail_long/spec/sense/*/run.log]
     set errors 0
     foreach log $logs {
         set channel [open $log]

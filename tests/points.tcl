@@ -16,7 +16,7 @@ namespace eval points {
     variable schematic design/sa_latch/sa_latch.sch
     variable layout    design/sa_latch/sa_latch_layout.tcl
     variable config    signoff/sense_amp.toml
-    variable defaults  {iso5 small}
+    variable defaults  {long short}
 
     variable tools {env xschem magic signoff}
 }

@@ -47,27 +47,37 @@ set clean {^[0-9]+\.[0-9]{3} x [0-9]+\.[0-9]{3} um, drc PASS, lvs PASS$}
 # Size points
 # ----------------------------------------------------------------------
 
-test points-iso5 "iso5, wider and longer than iso6, is clean in DRC and LVS" -body {
-    lassign [points iso5] status text
-    list $status [regexp $clean [result_line $text iso5]]
+test points-long "a point wider and longer than iso6 is clean in DRC and LVS" -body {
+    lassign [points long] status text
+    list $status [regexp $clean [result_line $text long]]
 } -result {0 1}
 
-test points-small "a point under iso6 is clean in DRC and LVS" -body {
-    lassign [points small] status text
-    list $status [regexp $clean [result_line $text small]]
+test points-short "a point under iso6 is clean in DRC and LVS" -body {
+    lassign [points short] status text
+    list $status [regexp $clean [result_line $text short]]
 } -result {0 1}
 
 # ----------------------------------------------------------------------
 # Points that cannot be built
 # ----------------------------------------------------------------------
 
-# w_input 0.82 um passes check_sizes, but each drawn unit is 0.41 um
-test points-narrow-unit "an input unit under the kit minimum stops the layout" -body {
+# w_input 0.82 um passes check_sizes, but each of its four fingers is
+# 0.205 um
+test points-narrow-finger "an input finger under the kit minimum stops the layout" -body {
     lassign [points narrow] status text
     set line [result_line $text narrow]
     list $status \
-        [regexp {^not judged, layout failed with exit 1: sa_latch_layout: \S*tests/cases/sa_latch_sizes_narrow\.tcl: row input_b: W = 0\.41 um is below the kit minimum} $line] \
+        [regexp {^not judged, layout failed with exit 1: sa_latch_layout: \S*tests/cases/sa_latch_sizes_narrow\.tcl: strip input: W = 0\.205 um is below the kit minimum} $line] \
         [file exists build/points/narrow/gds/sa_latch.gds]
+} -result {1 1 0}
+
+# iso5's input fingers of 1 um leave no room between the two halves
+test points-wide-finger "an input finger too wide for the pitch stops the layout" -body {
+    lassign [points iso5] status text
+    set line [result_line $text iso5]
+    list $status \
+        [regexp {^not judged, layout failed with exit 1: sa_latch_layout: strip input: a finger of 1\.000 um leaves under 0\.47 um between the halves} $line] \
+        [file exists build/points/iso5/gds/sa_latch.gds]
 } -result {1 1 0}
 
 test points-missing-sizes "a point without a sizes file is not judged" -body {
@@ -105,8 +115,8 @@ test points-report-missing "a missing report is not judged" -body {
 } -result {no report tests/cases/points_report_absent.json}
 
 test points-report-variant "a report of another variant is not judged" -body {
-    refusal points::judge tests/cases/points_report_pass.json iso5 build/points/iso5
-} -result {report tests/cases/points_report_pass.json is not of variant sense_amp-iso5}
+    refusal points::judge tests/cases/points_report_pass.json long build/points/long
+} -result {report tests/cases/points_report_pass.json is not of variant sense_amp-long}
 
 # ----------------------------------------------------------------------
 # Sign-off exit status

@@ -292,31 +292,53 @@ C {lab_pin.sym} -660 -400 3 0 {name=p55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -460 -220 0 1 {name=p57 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -660 -160 3 0 {name=p58 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -660 -260 1 0 {name=p60 sig_type=std_logic lab=sae}
-T {Dummies of the matched rows} 1840 -600 0 0 0.4 0.4 {}
+T {Dummies at the ends of the matched strips} 1840 -600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -260 0 0 {name=MDI1
-W="tcleval($w_input)"
+W="tcleval([expr $w_input / 4.0])"
 L="tcleval($l_input)"
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1920 -290 0 1 {name=p100 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1920 -290 0 1 {name=p100 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1880 -260 0 0 {name=p101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 -230 0 1 {name=p102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 -260 0 1 {name=p103 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -260 0 0 {name=MDI2
-W="tcleval($w_input)"
+W="tcleval([expr $w_input / 4.0])"
 L="tcleval($l_input)"
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2120 -290 0 1 {name=p104 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2120 -290 0 1 {name=p104 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2080 -260 0 0 {name=p105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 -230 0 1 {name=p106 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 -260 0 1 {name=p107 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -260 0 0 {name=MDI3
+W="tcleval([expr $w_input / 4.0])"
+L="tcleval($l_input)"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2320 -290 0 1 {name=p124 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2280 -260 0 0 {name=p125 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 -230 0 1 {name=p126 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 -260 0 1 {name=p127 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -260 0 0 {name=MDI4
+W="tcleval([expr $w_input / 4.0])"
+L="tcleval($l_input)"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2520 -290 0 1 {name=p128 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2480 -260 0 0 {name=p129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 -230 0 1 {name=p130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 -260 0 1 {name=p131 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -380 0 0 {name=MDL1
-W="tcleval($w_latch_n)"
+W="tcleval([expr $w_latch_n / 2.0])"
 L="tcleval($l_latch_n)"
 nf=1
 mult=1
@@ -327,7 +349,7 @@ C {lab_pin.sym} 1880 -380 0 0 {name=p109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 -350 0 1 {name=p110 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 -380 0 1 {name=p111 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -380 0 0 {name=MDL2
-W="tcleval($w_latch_n)"
+W="tcleval([expr $w_latch_n / 2.0])"
 L="tcleval($l_latch_n)"
 nf=1
 mult=1
@@ -337,6 +359,28 @@ C {lab_pin.sym} 2120 -410 0 1 {name=p112 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 2080 -380 0 0 {name=p113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 -350 0 1 {name=p114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 -380 0 1 {name=p115 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -380 0 0 {name=MDL3
+W="tcleval([expr $w_latch_n / 2.0])"
+L="tcleval($l_latch_n)"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2320 -410 0 1 {name=p132 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2280 -380 0 0 {name=p133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 -350 0 1 {name=p134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 -380 0 1 {name=p135 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -380 0 0 {name=MDL4
+W="tcleval([expr $w_latch_n / 2.0])"
+L="tcleval($l_latch_n)"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2520 -410 0 1 {name=p136 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2480 -380 0 0 {name=p137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 -350 0 1 {name=p138 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 -380 0 1 {name=p139 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -500 0 0 {name=MDP1
 W="tcleval($w_latch_p)"
 L="tcleval($l_latch_p)"

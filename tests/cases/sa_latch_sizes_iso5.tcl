@@ -2,8 +2,9 @@
 # sa_latch_sizes_iso5.tcl    Size point iso5 of the layout test
 # ----------------------------------------------------------------------
 # Same format as design/sa_latch/sa_latch.sizes.tcl.  Candidate iso5 of
-# the search grid: wider input and latch pairs and a longer latch than
-# iso6, other sizes as iso6.
+# the topology table: wider input and latch pairs and a longer latch than
+# iso6, other sizes as iso6.  Its 1 um input fingers do not fit the
+# slice pitch, so the layout refuses it.
 
 set topology      isolated
 

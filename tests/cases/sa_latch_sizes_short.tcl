@@ -1,13 +1,12 @@
 # ----------------------------------------------------------------------
-# sa_latch_sizes_small.tcl    Size point below iso6 for the layout test
+# sa_latch_sizes_short.tcl    Size point short of the layout test
 # ----------------------------------------------------------------------
-# Same format as design/sa_latch/sa_latch.sizes.tcl.  Every device is at
-# or under its iso6 size, and the input and latch NMOS units (w / 2) are
-# still 0.42 um or more.
+# Same format as design/sa_latch/sa_latch.sizes.tcl.  Smaller than iso6:
+# every finger at or near the kit's narrowest and shorter pairs.
 
 set topology      isolated
 
-set w_input       1.2
+set w_input       1.7
 set l_input       0.35
 set w_latch_n     0.84
 set l_latch_n     0.25
@@ -21,6 +20,5 @@ set w_out_n       0.42
 set w_out_p       0.84
 set l_out         0.15
 
-# Each of the four equal tail fingers
 set w_tail        0.42
 set l_tail        0.15

@@ -8,7 +8,7 @@ The main job builds the amplifier from source, signs it off against the default 
 
     make
 
-The tests build every netlist and layout from source, run the project's own tests, check the matched pairs of the extracted amplifier (`layout/check_symmetry.tcl`, with the nominal offset beside it), run `signoff run signoff/sense_amp.toml` whole and fail when it fails, print the specification table, check the amplifier width against two bit cells (`layout/check_pitch.tcl`), then print the open items:
+The tests build every netlist and layout from source, run the project's own tests, check the matched pairs of the extracted amplifier (`layout/check_symmetry.tcl`, with the nominal offset beside it), run `signoff run signoff/sense_amp.toml` whole and fail when it fails, print the specification table, then print the open items. The sign-off holds the amplifier to the pitch of two bit cells through the goal `slice_pitch_excess_um` of its configuration:
 
     make test
 
@@ -44,10 +44,10 @@ Before xschem or Magic runs, the build checks every device size in the sizes fil
 |---|---|
 | design/sa_latch/ | schematic, symbol, sizes file, layout script; candidates/ holds the topology candidates, their table script and the energy split study |
 | design/sram_6t/ | schematic, symbol, sizes file and layout script of the bit cell |
-| layout/ | painted device rows, channels and trunks (`strips.tcl`), the symmetry and pitch checks |
+| layout/ | turned device strips, tracks and jumpers at the slice pitch (`turned.tcl`), the symmetry check, the PNG renderer |
 | checks/ | build-time checks of sizes and netlists |
 | spec/ | bench conditions |
 | benches/ | ngspice testbenches run by signoff |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | topology choice and extracted figures, amplifier layout, bit cell, design review table, read path and sizing rules for the parts still to build |
-| tests/ | bench, offset, build, symmetry, pitch, layout procedure and size point tests, cases, fixtures, fault patches, bench mutants |
+| tests/ | bench, offset, build, symmetry, layout procedure and size point tests, cases, fixtures, fault patches, bench mutants |
