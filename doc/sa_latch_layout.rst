@@ -117,7 +117,7 @@ SAE runs in metal3 over the O tracks at ±1.065 um, so it is never between ``q``
 
 The amplifier's GDS bounding box is 3.47 um wide and 26.825 um high (93.1 um\ :sup:`2`). Its ring sides are centred on the slice boundary, so the box reaches past the 2.94 um pitch by one ring side (0.17 um of tap) and the n-well beyond each half (0.18 um each, difftap.10), 0.53 um in all, which the neighbouring slices share. The configuration holds the width in two places. The row width_sa_latch bounds ``sa_latch.width_um`` at 3.47 um, and the goal ``slice_pitch_excess_um`` computes the width less 0.53 um less two widths of ``sram_6t`` as drawn and bounds it at zero (within half a grid step), so a wider redraw or a wider bit cell fails ``signoff run``. The fault ``wide_slice`` moves the ring sides 0.05 um out and is caught by the row.
 
-The pitch bounds the finger widths. A strip with gate contacts outside it holds fingers of at most 0.555 um (NMOS) or 0.51 um (PMOS), a strip with gate contacts inside holds at most 0.57 um (NMOS) or 0.525 um (PMOS), and the kit's minimum is 0.42 um. With the finger counts of section 1, the layout draws w_input from 1.68 um to 2.22 um, w_latch_n from 0.84 um to 1.11 um, w_pass from 0.84 um to 1.02 um, w_out_p from 0.84 um to 1.05 um, w_latch_p from 0.42 um to 0.525 um, w_out_n from 0.42 um to 0.57 um, w_tail from 0.42 um to 0.555 um and w_precharge from 0.42 um to 0.795 um, at any length the kit allows. Outside that window the layout script stops with a message that names the strip. iso5 of the topology table has 1 um input fingers and is refused.
+The pitch bounds the finger widths. A strip with gate contacts outside it holds fingers of at most 0.555 um (NMOS) or 0.51 um (PMOS), a strip with gate contacts inside holds at most 0.57 um (NMOS) or 0.525 um (PMOS), and the kit's minimum is 0.42 um. With the finger counts of section 1, the layout draws w_input from 1.68 um to 2.22 um, w_latch_n from 0.84 um to 1.11 um, w_pass from 0.84 um to 1.02 um, w_out_p from 0.84 um to 1.05 um, w_latch_p from 0.42 um to 0.525 um, w_out_n from 0.42 um to 0.57 um, w_tail from 0.42 um to 0.555 um and w_precharge from 0.42 um to 0.795 um, at any length the kit allows. Outside that window the layout script stops with a message that names the strip. iso5 of the topology table, with a 0.7 um latch PMOS and 1 um input fingers, is refused at the first of them.
 
 4. Checks
 =========
@@ -365,7 +365,7 @@ The layout script draws any size point of the window of section 3. ``tests/point
      - PASS
      - PASS
 
-Two more cases must stop the layout with a message: ``narrow`` sets input fingers of 0.205 um, under the kit's minimum, and ``iso5`` input fingers of 1 um, too wide for the pitch. The points are checked for DRC and LVS only. Their benches were not run.
+Two more cases must stop the layout with a message: ``narrow`` sets pass fingers of 0.41 um, under the kit's minimum, and ``iso5`` a latch PMOS of 0.7 um, too wide for the pitch. The points are checked for DRC and LVS only. Their benches were not run.
 
 7. Faults
 =========

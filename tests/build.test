@@ -85,14 +85,14 @@ test build-length "a length just below the kit minimum is refused" -body {
         {*}[outputs $copy]
 } -result {1 1 0 0}
 
-# The layout draws the input pair as two halves, so 0.83 um is legal in
-# the schematic and gives 0.415 um devices in the layout.
-test build-layout-half "a drawn half below the kit minimum is refused by the layout" -body {
+# The layout draws each pass device as two fingers, so 0.83 um is legal
+# in the schematic and gives 0.415 um fingers in the layout.
+test build-layout-half "a drawn finger below the kit minimum is refused by the layout" -body {
     set copy [built_copy layout_half]
-    set_size $copy w_input 0.83
+    set_size $copy w_pass 0.83
     lassign [make_in $copy netlist gds] status text
     list [expr {$status != 0}] \
-        [regexp {sa_latch\.sizes\.tcl: row input_b: W = 0\.415 um is below the kit minimum \(rule: W >= 0\.42 um\)} $text] \
+        [regexp {sa_latch\.sizes\.tcl: strip pass: W = 0\.415 um is below the kit minimum \(rule: W >= 0\.42 um\)} $text] \
         {*}[outputs $copy]
 } -result {1 1 1 0}
 

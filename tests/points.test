@@ -61,22 +61,23 @@ test points-short "a point under iso6 is clean in DRC and LVS" -body {
 # Points that cannot be built
 # ----------------------------------------------------------------------
 
-# w_input 0.82 um passes check_sizes, but each of its four fingers is
-# 0.205 um
-test points-narrow-finger "an input finger under the kit minimum stops the layout" -body {
+# w_pass 0.82 um passes check_sizes, but each of its two fingers is
+# 0.41 um
+test points-narrow-finger "a pass finger under the kit minimum stops the layout" -body {
     lassign [points narrow] status text
     set line [result_line $text narrow]
     list $status \
-        [regexp {^not judged, layout failed with exit 1: sa_latch_layout: \S*tests/cases/sa_latch_sizes_narrow\.tcl: strip input: W = 0\.205 um is below the kit minimum} $line] \
+        [regexp {^not judged, layout failed with exit 1: sa_latch_layout: \S*tests/cases/sa_latch_sizes_narrow\.tcl: strip pass: W = 0\.41 um is below the kit minimum} $line] \
         [file exists build/points/narrow/gds/sa_latch.gds]
 } -result {1 1 0}
 
-# iso5's input fingers of 1 um leave no room between the two halves
-test points-wide-finger "an input finger too wide for the pitch stops the layout" -body {
+# iso5's latch PMOS of 0.7 um leaves no room between the two halves for
+# its gate contacts, the first of the strips that do not fit
+test points-wide-finger "a finger too wide for the pitch stops the layout" -body {
     lassign [points iso5] status text
     set line [result_line $text iso5]
     list $status \
-        [regexp {^not judged, layout failed with exit 1: sa_latch_layout: strip input: a finger of 1\.000 um leaves under 0\.47 um between the halves} $line] \
+        [regexp {^not judged, layout failed with exit 1: sa_latch_layout: strip latch_p: the inner gate contacts of the two halves lie under 0\.21 um apart} $line] \
         [file exists build/points/iso5/gds/sa_latch.gds]
 } -result {1 1 0}
 
