@@ -25,13 +25,29 @@ export HOME := $(CURDIR)/build/home
 # Outputs of one cell, removed whenever an input of it is refused
 outputs = build/checks/$(1).sizes build/xschem/$(1).spice build/netlist/$(1).spice build/gds/$(1).gds
 
-.PHONY: all netlist gds signoff test test-benches symmetry mutants pending topology views clean
+.PHONY: all size compare netlist gds signoff test test-benches test-sizing symmetry mutants pending topology views clean
 
 # ----------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------
 
-all: netlist gds signoff
+all: size netlist gds signoff
+
+# The sizing tool prints its sizes, hand figures and trade-off table.  It
+# exits 1 when no point meets every target, which stands as a listed miss
+# while its row is in signoff/pending; any other failure stops the job.
+SIZING_ROW := release1:tool:sizing
+
+size:
+	@status=0; tclsh sizing/elmsense size spec/sense_amp.spec || status=$$?; \
+	  if [ $$status -eq 1 ] && grep -q '^$(SIZING_ROW) ' signoff/pending; then \
+	    echo "size: listed miss ($(SIZING_ROW) in signoff/pending)"; status=0; fi; \
+	  exit $$status
+
+# Hand figures of the drawn block against the extracted ones; a ratio
+# outside 1.5 is printed as a miss and does not fail
+compare:
+	tclsh sizing/elmsense compare
 
 netlist: $(NETLISTS)
 
@@ -106,9 +122,15 @@ signoff: netlist gds
 # Tests
 # ----------------------------------------------------------------------
 
-test: netlist gds test-benches symmetry
+test: netlist gds test-sizing test-benches symmetry
 	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory size
+	@$(MAKE) --no-print-directory compare
 	@$(MAKE) --no-print-directory pending
+
+test-sizing:
+	@mkdir -p $(HOME)
+	tclsh tests/run.tcl $(sort $(wildcard sizing/tests/*.test))
 
 test-benches: netlist gds
 	@mkdir -p $(HOME)

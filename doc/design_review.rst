@@ -23,12 +23,12 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 1
      - A 4/0.5 input pair on floating 100 fF lines draws its channel charge from the bitline gate when the tail turns on, and pulls the line down by 170 mV, about three times the 50 mV limit.
      - high
-     - The isolated latch is drawn. Pass devices disconnect the bitlines from the input gates as SAE rises, so the channel charge is drawn from the isolated gates, and the RC-extracted kickback is 12.0 mV. The kickback bench floats both lines from 100 ps before SAE and reports the largest excursion up or down, for both polarities. The kickback procedure of the sizing tool comes with the sizing tool (``sizing/``).
-     - ``tests/benches.test`` cases kickback-down (single-tail candidate, excursion down) and kickback-up (drawn block, excursion up); ``sense_amp:spec:kickback`` at all corners on the extracted layout.
+     - The isolated latch is drawn. Pass devices disconnect the bitlines from the input gates as SAE rises, so the channel charge is drawn from the isolated gates, and the RC-extracted kickback is 12.0 mV. The kickback bench floats both lines from 100 ps before SAE and reports the largest excursion up or down, for both polarities. The kickback procedure of the sizing tool (``eq::kickback``) carries the channel charge, and with the kit constants at tt it gives at least 150 mV for a 4/0.5 pair on 100 fF at 1.8 V.
+     - ``tests/benches.test`` cases kickback-down (single-tail candidate, excursion down) and kickback-up (drawn block, excursion up); ``sizing/tests/size.test`` case size-kickback-channel; ``sense_amp:spec:kickback`` at all corners on the extracted layout.
    * - 2
      - The single-tail latch cannot meet offset and energy together, and the plan did not say what the search does when nothing meets every row.
      - high
-     - Confirmed by the topology runs (section 2 of the topology choice). No single-tail candidate meets both 12 mV and 100 fJ. The isolated latch meets every binding row on the schematic, and on the extracted layout it meets offset, delay_ss and kickback and misses energy (108.3 fJ) and, on RC extraction, delay_tt (310.8 ps), which stay open in ``signoff/pending`` with its figure. Four resizings of the drawn block each traded energy against offset or delay (section 3 of the topology choice). The sizing tool's trade-off print and its non-zero exit come with the sizing tool (``sizing/``).
+     - Confirmed by the topology runs (section 2 of the topology choice). No single-tail candidate meets both 12 mV and 100 fJ. The isolated latch meets every binding row on the schematic, and on the extracted layout it meets offset, delay_ss and kickback and misses energy (108.3 fJ) and, on RC extraction, delay_tt (310.8 ps), which stay open in ``signoff/pending`` with its figure. Four resizings of the drawn block each traded energy against offset or delay (section 3 of the topology choice). The sizing tool prints the offset and energy front of both topologies. With the wiring of the drawn block no point of either meets every target, so it exits 1 and names the rows missed (the sizing tool document, section 4).
      - ``make topology`` (``design/sa_latch/candidates/table.tcl``); ``sense_amp:spec:energy_tt`` and ``sense_amp:spec:offset_sigma`` on the extracted layout.
    * - 3
      - A quarter of a 1 um tail is below the smallest model bin, so the planted copy crashes instead of failing on delay.
@@ -53,8 +53,8 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 7
      - One Pelgrom coefficient per device type misses short devices by up to 2.4 times.
      - medium
-     - Part of the sizing tool's characterisation (``char/``), not built yet.
-     - ``release1:tool:pelgrom`` in ``signoff/pending``.
+     - ``elmsense char`` draws 2000 pairs at each point of the W and L grid that the search may choose and fits A_VT(W, L), within 4.7% of every NMOS point and 3.9% of every PMOS point. The fit matches the kit's own mismatch formula at 1/0.15 (11.23 against 11.18 mV·um).
+     - ``sizing/tests/kit.test`` and ``sizing/tests/char.test``.
    * - 8
      - The 1.2 V failure probability from 40 samples is uncertain by about 100 times.
      - medium
@@ -78,8 +78,8 @@ The table below holds the nine findings of the first design review of the plan, 
    * - R3
      - When no sizing point meets every row, a tool that writes no sizes file leaves the schematic and the layout with nothing to read, so the rows that are met can't be signed off either. The extracted block already misses energy (108.3 fJ on RC extraction), so this case is likely.
      - high
-     - Part of the sizing tool (``sizing/``), not built yet. Its description carries the rule: the design always builds from the committed sizes file, and an unmet search writes its best point, marked with the missed rows and their figures, beside it and exits non-zero.
-     - ``release1:tool:sizing:unmet_rows`` in ``signoff/pending``.
+     - The design always builds from the committed sizes file. An unmet search keeps it, writes its best point with the missed rows and their figures to ``build/sizing/best.sizes.tcl`` and exits 1, which ``make`` accepts only while ``release1:tool:sizing`` is in ``signoff/pending``.
+     - ``sizing/tests/size.test`` cases size-energy-under and size-energy-over.
    * - 10
      - C-only extraction signed off delay_tt at 290.3 ps and 294.9 ps, and RC extraction of the same layout gives 305.1 ps and 310.8 ps against 300 ps.
      - high
@@ -98,8 +98,8 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 13
      - The schematic gives 206 ps and 65 fJ where the RC-extracted layout gives 311 ps and 108 fJ, so hand figures from the devices alone cannot land within a factor of 1.5.
      - medium
-     - Part of the sizing tool, not built yet. Its hand figures carry a per-net wiring capacitance from the last extraction and the wire resistance or a written margin for it.
-     - ``release1:tool:hand_vs_extracted`` in ``signoff/pending``.
+     - The tool's hand figures carry the wiring capacitance of every net from the last extraction, scaled with the stack of gate lengths, and the wire resistance as the 7.7% of the delay that it cost the drawn block. At the drawn sizes the hand delay is 424 ps against 389 ps on RC at tt and 746 ps against 774 ps at ss_hot. The hand offset (7.9 mV) is 2.1 times short of the RC offset (16.6 mV), a miss that ``elmsense compare`` prints.
+     - ``sizing/tests/size.test`` cases size-delay-schematic, size-delay-extracted and their ss_hot forms; ``elmsense compare`` in ``make test``; ``release1:tool:hand_vs_extracted`` in ``signoff/pending``.
    * - 14
      - At 1.2 V the RC-extracted layout finds no ``doutb`` edge inside the 1 ns SAE window at tt, a read at 6 mV resolves only after about 20 ns, and the offset bench voided all 80 low-supply samples.
      - medium

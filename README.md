@@ -1,18 +1,25 @@
 # elmsense
 
-elmsense sizes SRAM sense amplifiers on SKY130 from a written specification. It is proved on a real block: `sa_latch`, a latch-type voltage sense amplifier with isolated inputs, drawn in xschem and laid out by a Magic Tcl script, both of which read one sizes file (`design/sa_latch/sa_latch.sizes.tcl`). The project's own 6T bit cell, `sram_6t`, is drawn the same way and sets the pitch of the amplifier. The precharge and equalise stage and the 2:1 column mux follow in later releases, as does the Tcl sizing tool under `sizing/`.
+elmsense sizes SRAM sense amplifiers on SKY130 from a written specification. Its sizing tool (`sizing/elmsense`) computes hand figures from equations kept in code, with kit constants from its own characterisation benches and the wiring of the drawn block, and searches two topologies for the sizes. It is proved on a real block: `sa_latch`, a latch-type voltage sense amplifier with isolated inputs, drawn in xschem and laid out by a Magic Tcl script at the pitch of two bit cells, both of which read one sizes file (`design/sa_latch/sa_latch.sizes.tcl`). The project's own 6T bit cell, `sram_6t`, is drawn the same way and sets the pitch of the amplifier. The precharge and equalise stage and the 2:1 column mux follow in later releases.
 
 ## Commands
 
-The main job builds the amplifier from source, signs it off against the default specification (`signoff/sense_amp.limits.toml`) and prints the specification table:
+The main job runs the sizing tool on the default specification (`spec/sense_amp.spec` with the limits of `signoff/sense_amp.limits.toml`), which prints its sizes, hand figures and trade-off table, then builds the amplifier from source, signs it off and prints the specification table:
 
     make
 
-The tests build every netlist and layout from source, run the project's own tests, check the matched pairs of the extracted amplifier (`layout/check_symmetry.tcl`, with the nominal offset beside it), run `signoff run signoff/sense_amp.toml` whole and fail when it fails, print the specification table, then print the open items. The sign-off holds the amplifier to the pitch of two bit cells through the goal `slice_pitch_excess_um` of its configuration:
+The tests build every netlist and layout from source, run the project's own tests (the sizing tool's under `sizing/tests/` included), check the matched pairs of the extracted amplifier (`layout/check_symmetry.tcl`, with the nominal offset beside it), run `signoff run signoff/sense_amp.toml` whole and fail when it fails, print the specification table, run the sizing tool and `elmsense compare` (hand against extracted figures, whose misses do not fail), then print the open items. The sign-off holds the amplifier to the pitch of two bit cells through the row width_sa_latch and the goal `slice_pitch_excess_um` of its configuration:
 
     make test
 
 `.ci/run` installs what CI needs (the Debian packages `tcl`, `tcllib`, `make` and `patch`) and runs `make test`.
+
+The sizing tool runs under plain `tclsh` with tcllib:
+
+    tclsh sizing/elmsense size spec/sense_amp.spec    hand figures, search and the sizes file
+    tclsh sizing/elmsense compare                     hand figures of the drawn block against the last sign-off
+    tclsh sizing/elmsense char                        kit characterisation benches, which rewrite char/*.tcl
+    tclsh sizing/elmsense wiring EXTRACTED SIZES H    wiring snapshot of the drawn block, char/wiring.tcl
 
 `make views` renders the PNG views of the built cells under `doc/`, and `make mutants` runs the bench tests on each bench mutant under `tests/mutants/` and fails if one survives. Neither is part of CI.
 
@@ -45,9 +52,11 @@ Before xschem or Magic runs, the build checks every device size in the sizes fil
 | design/sa_latch/ | schematic, symbol, sizes file, layout script; candidates/ holds the topology candidates, their table script and the energy split study |
 | design/sram_6t/ | schematic, symbol, sizes file and layout script of the bit cell |
 | layout/ | turned device strips, tracks and jumpers at the slice pitch (`turned.tcl`), the symmetry check, the PNG renderer |
+| sizing/ | the sizing tool: `elmsense`, its library under `lib/` and its tests under `tests/` |
+| char/ | characterisation decks of the kit and the files generated from them, and the wiring snapshot |
 | checks/ | build-time checks of sizes and netlists |
 | spec/ | bench conditions |
 | benches/ | ngspice testbenches run by signoff |
 | signoff/ | configuration, locked limits copy, pending list |
-| doc/ | topology choice and extracted figures, amplifier layout, bit cell, design review table, read path and sizing rules for the parts still to build |
+| doc/ | topology choice and extracted figures, amplifier layout, bit cell, sizing tool, design review table, read path |
 | tests/ | bench, offset, build, symmetry, layout procedure and size point tests, cases, fixtures, fault patches, bench mutants |
