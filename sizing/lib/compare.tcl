@@ -25,18 +25,6 @@ namespace eval compare {
 # Inputs
 # ----------------------------------------------------------------------
 
-proc compare::slurp {path} {
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot read ($channel)"
-    }
-    if {[catch {read $channel} text]} {
-        close $channel
-        error "$path: cannot read ($text)"
-    }
-    close $channel
-    return $text
-}
-
 # A figure of a file, checked to be a positive number
 proc compare::positive {path row value} {
     if {![string is double -strict $value]} {
@@ -52,7 +40,7 @@ proc compare::positive {path row value} {
 # so a stray command in it cannot reach the tool.
 proc compare::hand {path} {
     variable rows
-    set text [slurp $path]
+    set text [inputs::slurp $path]
 
     set given [dict create]
     set number 0
@@ -85,7 +73,7 @@ proc compare::hand {path} {
 # Dict row -> extracted figure from the report's spec.ROW figures
 proc compare::extracted {path} {
     variable rows
-    set text [slurp $path]
+    set text [inputs::slurp $path]
 
     # Loaded here so that a missing tcllib stops only this command
     if {[catch {package require json} message]} {

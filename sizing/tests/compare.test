@@ -8,6 +8,7 @@ configure -verbose {pass error}
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
+source $root/sizing/lib/inputs.tcl
 source $root/sizing/lib/compare.tcl
 
 set hand sizing/tests/cases/compare_hand.tcl
