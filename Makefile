@@ -4,7 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
-CELLS    := sa_latch sram_6t
+CELLS    := sa_latch sram_6t sa_precharge
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -160,6 +160,7 @@ PYTHON_EXE ?= python3
 views: gds
 	$(PYTHON_EXE) layout/render.py build/gds/sa_latch.gds doc/sa_latch.png 180 1400
 	$(PYTHON_EXE) layout/render.py build/gds/sram_6t.gds doc/sram_6t.png 300 800
+	$(PYTHON_EXE) layout/render.py build/gds/sa_precharge.gds doc/sa_precharge.png 300 720
 
 topology:
 	tclsh design/sa_latch/candidates/candidates.tcl

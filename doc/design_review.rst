@@ -38,12 +38,12 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 4
      - Opening the equaliser's gate leaves a floating gate with no DC path, and ngspice stops on the operating point.
      - high
-     - Part of the precharge stage (``sa_precharge``), which is not built yet. The patch will open the channel at one terminal and keep the gate driven.
+     - The precharge stage (``sa_precharge``) is drawn. The fault comes with the slice and its misread bench, which must catch it: the patch will open the equaliser's channel at one terminal and keep its gate driven.
      - ``release1:fault:equalise_open`` in ``signoff/pending``.
    * - 5
      - One precharge stage per two-column slice leaves the unselected column at a written level, and a half-selected cell flips.
      - high
-     - Part of the precharge stage and the slice (``sa_precharge``, ``sa_column``), not built yet. Every column gets its own stage on the array side of the mux, driven by ``pre_b`` whatever the mux selects.
+     - Every column gets its own precharge stage on the array side of the mux, driven by ``pre_b`` whatever the mux selects. The stage (``sa_precharge``) is drawn one column wide, and the slice (``sa_column``) that places one on each column is not built yet.
      - ``sense_amp:spec:pattern`` at all corners, pending until the slice exists.
    * - 6
      - A bisection that moves one bound per step returns a range end when the decision never flips, so shorted outputs give sigma 0 and pass.

@@ -9,12 +9,51 @@ Read Path Around sa_latch
 1. Cells
 ========
 
-The amplifier sits below a 2:1 column mux (``sa_colmux``) and one precharge and equalise stage per column (``sa_precharge``), at the pitch of two columns of the project's own 6T cell (``sram_6t``). The two-column slice ``sa_column`` holds all of them. None of these cells is drawn yet, and each stands in ``signoff/pending``. This document states what they must do, so that their benches can test it when they are built.
+The amplifier sits below a 2:1 column mux (``sa_colmux``) and one precharge and equalise stage per column (``sa_precharge``), at the pitch of two columns of the project's own 6T cell (``sram_6t``). The two-column slice ``sa_column`` holds all of them. The precharge stage is drawn and signed off. The mux and the slice are not drawn yet, and each stands in ``signoff/pending``. This document states what each cell must do, so that its benches can test it.
 
 2. Precharge and equalise (sa_precharge)
 ========================================
 
 Every column has its own stage on the array side of the mux, driven by ``pre_b`` (active low) whatever the mux selects. Two PMOS devices pull ``bl`` and ``blb`` to VDD and a third shorts them. The stage must bring a full-swing pair to within 10 mV of each other in the 1.5 ns precharge window at ss_hot.
+
+The stage is drawn one column wide by ``design/sa_precharge/sa_precharge_layout.tcl``, with ``bl`` and ``blb`` on metal2 at the places of the bit cell's (0.345 um and 1.125 um from its left edge), so that it abuts its column. The precharge devices (MP0, MP1) stand in one row and the equaliser (MEQ) in a second above it, their gates on one ``pre_b`` poly that leaves on metal1 across the column. An ntap bar with the ``vdd`` rail lies at the bottom, and the n-well reaches 0.18 um past the column on each side, where the neighbouring column's stage shares it. Its GDS box is 1.83 um x 4.5 um (8.2 um\ :sup:`2`).
+
+.. figure:: sa_precharge.png
+   :width: 120px
+
+   The precharge stage, rendered by ``make views``. The array side is at the top.
+
+The sizes, set in ``design/sa_precharge/sa_precharge.sizes.tcl``, were chosen on the schematic by the precharge bench (``benches/precharge.sp``). It releases a pair at VDD and 0 V on 100 fF lines and reads it one precharge window after ``pre_b`` falls through half the supply. The table below gives the runs at ss_hot, from ``signoff sim signoff/sense_amp.toml precharge --corner ss_hot`` with and without ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Precharge / equaliser W (um)
+     - Netlist
+     - Pair difference (mV, row precharge_restore at most 10)
+     - Under VDD (mV)
+   * - 1.0 / 0.84
+     - schematic
+     - 20.7
+     - 122.6
+   * - 2.0 / 1.5
+     - schematic
+     - 0.05
+     - 8.2
+   * - 2.0 / 1.0
+     - schematic
+     - 0.41
+     - 8.7
+   * - 2.0 / 0.84
+     - schematic
+     - 0.79
+     - 9.1
+   * - 2.0 / 1.0 (drawn)
+     - RC-extracted
+     - 0.94
+     - 15.4
+
+The drawn sizes are 2.0 um for each precharge device and 1.0 um for the equaliser, at L = 0.15 um. The row precharge_restore of ``signoff/sense_amp.toml`` holds the difference at 10 mV at ss_hot on the RC-extracted stage, with the condition row cond_precharge_bitline on its loads.
 
 3. Column mux (sa_colmux)
 =========================
