@@ -75,14 +75,25 @@ test toml-limits-file "the locked limits file: corners, rows and the low-supply 
         [dict get $low corners] [dict get $low at] [dict get $low stretch]
 } -result {sky130 {parasitics rc} {{tt 1.8 27} {ss_hot 1.5 125} {ff_cold 1.5 -40}} {offset_sigma misread_ss misread_ff delay_tt delay_ss energy_tt kickback pattern area leakage misread_low_vdd offset_low_vdd} {ss_hot ff_cold} {vdd {1.2 1.35}} true}
 
+# The counts of the tables are taken from the text, so that a bench or a
+# row added to the configuration needs no change here
+proc headers {path name} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regexp -all -line "^\\\[\\\[$name\\\]\\\]\\s*$" $text
+}
+
 test toml-configuration-file "the sign-off configuration keeps include and reads every table" -body {
-    set table [toml::read signoff/sense_amp.toml]
+    set path signoff/sense_amp.toml
+    set table [toml::read $path]
     list [dict get $table include] [dict get $table name] \
-        [dict get $table vars netlist] [dict get $table library cells] \
-        [llength [dict get $table bench]] [llength [dict get $table spec]] \
-        [dict get [lindex [dict get $table goal] 0] max] \
-        [dict get [lindex [dict get $table fault] 0] fails]
-} -result {signoff/sense_amp.limits.toml {sense_amp$point} build/netlist/{cell}.spice {sa_latch sram_6t} 5 5 0.0025 spec:delay_ss}
+        [dict get $table vars netlist] [lrange [dict get $table library cells] 0 1] \
+        [expr {[llength [dict get $table bench]] == [headers $path bench]}] \
+        [expr {[llength [dict get $table spec]] == [headers $path spec]}] \
+        [expr {[llength [dict get $table fault]] == [headers $path fault]}] \
+        [dict get [lindex [dict get $table goal] 0] max]
+} -result {signoff/sense_amp.limits.toml {sense_amp$point} build/netlist/{cell}.spice {sa_latch sram_6t} 1 1 1 0.0025}
 
 # ----------------------------------------------------------------------
 # Refused files
