@@ -38,8 +38,8 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 4
      - Opening the equaliser's gate leaves a floating gate with no DC path, and ngspice stops on the operating point.
      - high
-     - The precharge stage (``sa_precharge``) is drawn. The fault comes with the slice and its misread bench, which must catch it: the patch will open the equaliser's channel at one terminal and keep its gate driven.
-     - ``release1:fault:equalise_open`` in ``signoff/pending``.
+     - The precharge stage (``sa_precharge``) is drawn. The patch ``tests/faults/equalise_open.patch`` opens the equaliser's channel at its ``blb`` terminal in the schematic and the layout and keeps its gate on ``pre_b``, so the copy simulates. Its RC-extracted stage leaves a full-swing pair 24.6 mV apart after the 1.5 ns window at ss_hot, and the row precharge_restore (10 mV) catches it. The misread bench of the slice will run on the same fault once it exists.
+     - ``[[fault]]`` equalise_open (fails ``spec:precharge_restore``).
    * - 5
      - One precharge stage per two-column slice leaves the unselected column at a written level, and a half-selected cell flips.
      - high

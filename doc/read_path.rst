@@ -48,12 +48,12 @@ The sizes, set in ``design/sa_precharge/sa_precharge.sizes.tcl``, were chosen on
      - schematic
      - 0.79
      - 9.1
-   * - 2.0 / 1.0 (drawn)
+   * - 2.0 / 0.84 (drawn)
      - RC-extracted
      - 0.94
      - 15.4
 
-The drawn sizes are 2.0 um for each precharge device and 1.0 um for the equaliser, at L = 0.15 um. The row precharge_restore of ``signoff/sense_amp.toml`` holds the difference at 10 mV at ss_hot on the RC-extracted stage, with the condition row cond_precharge_bitline on its loads.
+The drawn sizes are 2.0 um for each precharge device and 0.84 um for the equaliser, at L = 0.15 um. The row precharge_restore of ``signoff/sense_amp.toml`` holds the difference at 10 mV at ss_hot on the RC-extracted stage, with the condition row cond_precharge_bitline on its loads. The planted fault equalise_open opens the equaliser's channel at its ``blb`` terminal, in the schematic and the layout, and leaves the pair 24.6 mV apart on RC extraction, so the row catches it (``signoff run``, faults).
 
 3. Column mux (sa_colmux)
 =========================
