@@ -4,7 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
-CELLS    := sa_latch sram_6t sa_precharge
+CELLS    := sa_latch sram_6t sa_precharge sa_colmux
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -161,6 +161,7 @@ views: gds
 	$(PYTHON_EXE) layout/render.py build/gds/sa_latch.gds doc/sa_latch.png 180 1400
 	$(PYTHON_EXE) layout/render.py build/gds/sram_6t.gds doc/sram_6t.png 300 800
 	$(PYTHON_EXE) layout/render.py build/gds/sa_precharge.gds doc/sa_precharge.png 300 720
+	$(PYTHON_EXE) layout/render.py build/gds/sa_colmux.gds doc/sa_colmux.png 250 900
 
 topology:
 	tclsh design/sa_latch/candidates/candidates.tcl

@@ -9,7 +9,7 @@ Read Path Around sa_latch
 1. Cells
 ========
 
-The amplifier sits below a 2:1 column mux (``sa_colmux``) and one precharge and equalise stage per column (``sa_precharge``), at the pitch of two columns of the project's own 6T cell (``sram_6t``). The two-column slice ``sa_column`` holds all of them. The precharge stage is drawn and signed off. The mux and the slice are not drawn yet, and each stands in ``signoff/pending``. This document states what each cell must do, so that its benches can test it.
+The amplifier sits below a 2:1 column mux (``sa_colmux``) and one precharge and equalise stage per column (``sa_precharge``), at the pitch of two columns of the project's own 6T cell (``sram_6t``). The two-column slice ``sa_column`` holds all of them. The precharge stage and the mux are drawn and signed off. The slice is not drawn yet and stands in ``signoff/pending``. This document states what each cell must do, so that its benches can test it.
 
 2. Precharge and equalise (sa_precharge)
 ========================================
@@ -80,6 +80,39 @@ Two transmission gates per line connect column 0 or column 1 to the amplifier's 
      - 1.5 V to 1.8 V, and ground
 
 The muxed pair has no precharge of its own and is restored only through a selected column. Exactly one column must therefore stay selected through every precharge, and ``sel`` may change only at the start of a precharge, never during a read or in the middle of a precharge. If no column were selected while ``pre_b`` is low, the muxed pair would keep the last write data into the next read. With about 6 fF on each muxed line against 100 fF on a column, charge sharing at ss_hot would leave about 85 mV of the old data (1.5 V x 6/106) against the 100 mV developed for the new read, which is within the offset spread. The misread bench of the slice will write through the mux just before a precharge and read the opposite data, so a select that drops out during precharge shows as a misread.
+
+Drawn mux
+---------
+
+Each of the eight devices is 1.0 um wide at L = 0.15 um (``design/sa_colmux/sa_colmux.sizes.tcl``). The layout is two bit cells wide (2.94 um) and 7.83 um tall from the ptap bar to the top of the routing band; its GDS box is 3.30 x 7.955 um, because the n-well reaches 0.18 um past each side, where it merges with the neighbouring slice's well on the same supply. The column lines come in on metal2 at the top at the bit cell's places (0.345, 1.125, 1.815 and 2.595 um), and the muxed pair leaves on metal2 at the bottom at 0.775 and 2.195 um. The NMOS devices stand in one row and the PMOS devices in a second, each row as two islands that share the muxed line between the two columns' devices. ``bl1`` and ``blb0`` swap places in a routing band above the rows, ``bl1`` through a spare track, so that each island gathers one line of each column. ``signoff run --only drc,lvs,pex`` passes for the cell.
+
+.. figure:: sa_colmux.png
+   :width: 160px
+
+   The column mux, rendered by ``make views``. The array side is at the top, the muxed pair leaves at the bottom.
+
+The swap costs symmetry on the array side of the mux and not on the muxed side. Summed over the pieces of each net in ``signoff extract signoff/sense_amp.toml sa_colmux``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net pair
+     - Capacitance (fF)
+     - Note
+   * - mbl / mblb
+     - 1.448 / 1.471
+     - 1.6 % apart, the pair at the amplifier's inputs
+   * - bl0 / blb0
+     - 1.330 / 1.935
+     - 0.6 fF apart, 0.6 % of the 100 fF column
+   * - bl1 / blb1
+     - 2.194 / 1.428
+     - 0.8 fF apart, 0.8 % of the 100 fF column
+   * - bl1 to blb0
+     - 0.85 coupling
+     - the lines that cross in the swap
+
+On a 100 fF column the array-side difference changes the 100 mV developed by a fixed charge by under 1 mV, and a 100 mV step on ``blb0`` couples under 1 mV onto the floating ``bl1`` of the other column. Both are far below the amplifier's offset spread, so the swap was kept.
 
 4. Two-column slice (sa_column)
 ===============================

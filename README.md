@@ -1,6 +1,6 @@
 # elmsense
 
-elmsense sizes SRAM sense amplifiers on SKY130 from a written specification. Its sizing tool (`sizing/elmsense`) computes hand figures from equations kept in code, with kit constants from its own characterisation benches and the wiring of the drawn block, and searches two topologies for the sizes. It is proved on a real block: `sa_latch`, a latch-type voltage sense amplifier with isolated inputs, drawn in xschem and laid out by a Magic Tcl script at the pitch of two bit cells, both of which read one sizes file (`design/sa_latch/sa_latch.sizes.tcl`). The project's own 6T bit cell, `sram_6t`, is drawn the same way and sets the pitch of the amplifier, and so is the column precharge and equalise stage, `sa_precharge`. The 2:1 column mux and the two-column slice follow.
+elmsense sizes SRAM sense amplifiers on SKY130 from a written specification. Its sizing tool (`sizing/elmsense`) computes hand figures from equations kept in code, with kit constants from its own characterisation benches and the wiring of the drawn block, and searches two topologies for the sizes. It is proved on a real block: `sa_latch`, a latch-type voltage sense amplifier with isolated inputs, drawn in xschem and laid out by a Magic Tcl script at the pitch of two bit cells, both of which read one sizes file (`design/sa_latch/sa_latch.sizes.tcl`). The project's own 6T bit cell, `sram_6t`, is drawn the same way and sets the pitch of the amplifier, and so are the column precharge and equalise stage, `sa_precharge`, and the 2:1 column mux, `sa_colmux`. The two-column slice follows.
 
 ## Commands
 
@@ -52,6 +52,7 @@ Before xschem or Magic runs, the build checks every device size in the sizes fil
 | design/sa_latch/ | schematic, symbol, sizes file, layout script; candidates/ holds the topology candidates, their table script and the energy split study |
 | design/sram_6t/ | schematic, symbol, sizes file and layout script of the bit cell |
 | design/sa_precharge/ | schematic, symbol, sizes file and layout script of the column precharge stage |
+| design/sa_colmux/ | schematic, symbol, sizes file and layout script of the 2:1 column mux |
 | layout/ | turned device strips, tracks and jumpers at the slice pitch (`turned.tcl`), the symmetry check, the PNG renderer |
 | sizing/ | the sizing tool: `elmsense`, its library under `lib/` and its tests under `tests/` |
 | char/ | characterisation decks of the kit and the files generated from them, and the wiring snapshot |
