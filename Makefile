@@ -4,7 +4,10 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
-CELLS    := sa_latch sram_6t sa_precharge sa_colmux
+CELLS    := sa_latch sram_6t sa_precharge sa_colmux sa_column
+
+# The slice holds the other cells, from their own schematics and GDS
+CHILDREN := sa_latch sram_6t sa_precharge sa_colmux
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -71,11 +74,20 @@ $(XSCHEMRC) $(MAGICRC):
 .SECONDEXPANSION:
 
 # Sizes against the schematic and the kit minimums
-$(CHECKED): build/checks/%.sizes: design/$$*/$$*.sizes.tcl design/$$*/$$*.sch checks/check_sizes.tcl $(RULES)
+$(filter-out build/checks/sa_column.sizes,$(CHECKED)): build/checks/%.sizes: design/$$*/$$*.sizes.tcl design/$$*/$$*.sch checks/check_sizes.tcl $(RULES)
 	@rm -f $@
 	@mkdir -p $(@D)
 	tclsh checks/check_sizes.tcl design/$*/$*.sizes.tcl design/$*/$*.sch \
 	  || { rm -f $(call outputs,$*); exit 1; }
+	@touch $@
+
+# The slice has no devices of its own: its cells are checked each on its
+# own, and its sizes file must source theirs
+build/checks/sa_column.sizes: design/sa_column/sa_column.sizes.tcl $(CHILDREN:%=build/checks/%.sizes)
+	@rm -f $@
+	@mkdir -p $(@D)
+	echo 'source design/sa_column/sa_column.sizes.tcl' | tclsh \
+	  || { rm -f $(call outputs,sa_column); exit 1; }
 	@touch $@
 
 # ----------------------------------------------------------------------
@@ -86,10 +98,12 @@ $(CHECKED): build/checks/%.sizes: design/$$*/$$*.sizes.tcl design/$$*/$$*.sch ch
 $(RAW): build/xschem/%.spice: design/$$*/$$*.sch design/$$*/$$*.sizes.tcl build/checks/%.sizes | $(XSCHEMRC)
 	@rm -f $@ build/netlist/$*.spice
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/design xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_subckt 1; source design/$*/$*.sizes.tcl' \
 	  -o $(@D) design/$*/$*.sch
 	@test -s $@ || { echo "make: xschem wrote no $@" >&2; exit 1; }
+
+build/xschem/sa_column.spice: $(foreach cell,$(CHILDREN),design/$(cell)/$(cell).sch design/$(cell)/$(cell).sym build/checks/$(cell).sizes)
 
 # Checked netlist
 $(NETLISTS): build/netlist/%.spice: build/xschem/%.spice checks/check_netlist.tcl $(RULES)
@@ -107,6 +121,8 @@ $(LAYOUTS): build/gds/%.gds: design/$$*/$$*_layout.tcl design/$$*/$$*.sizes.tcl 
 	  $(CURDIR)/design/$*/$*_layout.tcl < /dev/null > layout.out 2>&1 \
 	  || { tail -40 layout.out; exit 1; }
 	test -s $@
+
+build/gds/sa_column.gds: $(CHILDREN:%=build/gds/%.gds)
 
 # The specification table is printed whatever the verdict, and a run
 # that left no table fails.
@@ -137,12 +153,18 @@ test-benches: netlist gds
 	tclsh tests/run.tcl tests/table.test tests/benches.test tests/offset.test tests/build.test \
 	  tests/symmetry.test tests/points.test tests/turned.test
 
-# Matched pairs of the RC-extracted amplifier, with the offset bench
-# run with mismatch off beside them as the nominal offset
+# Matched pairs of the RC-extracted amplifier, alone and in the slice
+# (where its nets carry the instance's prefix and its inputs are the
+# muxed pair), with the offset bench run with mismatch off beside them
+# as the nominal offset
+SLICE_PAIRS := xl_q xl_qb xl_x1 xl_x2 xl_g1 xl_g2 dout doutb mbl mblb
+
 symmetry: netlist gds
 	@mkdir -p $(HOME)
 	signoff extract $(CONFIG) sa_latch
 	tclsh layout/check_symmetry.tcl build/extracted/sa_latch.spice
+	signoff extract $(CONFIG) sa_column
+	tclsh layout/check_symmetry.tcl build/extracted/sa_column.spice "$(SLICE_PAIRS)"
 	@signoff sim $(CONFIG) offset --corner tt --samples 0 -j 1 --out build/nominal \
 	  | grep '^offset tt:' | sed 's/^offset tt:/nominal offset, mismatch off:/'
 
@@ -162,6 +184,7 @@ views: gds
 	$(PYTHON_EXE) layout/render.py build/gds/sram_6t.gds doc/sram_6t.png 300 800
 	$(PYTHON_EXE) layout/render.py build/gds/sa_precharge.gds doc/sa_precharge.png 300 720
 	$(PYTHON_EXE) layout/render.py build/gds/sa_colmux.gds doc/sa_colmux.png 250 900
+	$(PYTHON_EXE) layout/render.py build/gds/sa_column.gds doc/sa_column.png 160 2400
 
 topology:
 	tclsh design/sa_latch/candidates/candidates.tcl

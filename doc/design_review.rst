@@ -38,13 +38,13 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 4
      - Opening the equaliser's gate leaves a floating gate with no DC path, and ngspice stops on the operating point.
      - high
-     - The precharge stage (``sa_precharge``) is drawn. The patch ``tests/faults/equalise_open.patch`` opens the equaliser's channel at its ``blb`` terminal in the schematic and the layout and keeps its gate on ``pre_b``, so the copy simulates. Its RC-extracted stage leaves a full-swing pair 24.6 mV apart after the 1.5 ns window at ss_hot, and the row precharge_restore (10 mV) catches it. The misread bench of the slice will run on the same fault once it exists.
-     - ``[[fault]]`` equalise_open (fails ``spec:precharge_restore``).
+     - The precharge stage (``sa_precharge``) is drawn. The patch ``tests/faults/equalise_open.patch`` opens the equaliser's channel at its ``blb`` terminal in the schematic and the layout and keeps its gate on ``pre_b``, so the copy simulates. Its RC-extracted stage leaves a full-swing pair 24.6 mV apart after the 1.5 ns window at ss_hot, and the row precharge_restore (10 mV) catches it. On the misread bench of the slice the fault lowers the least margin at ss_hot from 90.7 mV to 76.6 mV and raises the samples with a misread from 20 to 24 of 40, but misread_ss fails without the fault, so that row cannot show it (the read path document, section 5).
+     - ``[[fault]]`` equalise_open_restore (fails ``spec:precharge_restore``); ``[[fault]]`` equalise_open (fails ``spec:misread_ss``), listed in ``signoff/pending`` while misread_ss is open.
    * - 5
      - One precharge stage per two-column slice leaves the unselected column at a written level, and a half-selected cell flips.
      - high
-     - Every column gets its own precharge stage on the array side of the mux, driven by ``pre_b`` whatever the mux selects. The stage (``sa_precharge``) is drawn one column wide, and the slice (``sa_column``) that places one on each column is not built yet.
-     - ``sense_amp:spec:pattern`` at all corners, pending until the slice exists.
+     - Every column gets its own precharge stage on the array side of the mux, driven by ``pre_b`` whatever the mux selects. The stage (``sa_precharge``) is drawn one column wide, and the slice (``sa_column``) places one on each column. The misread bench reads each column right after a write of the other, with both stages precharging.
+     - ``sense_amp:spec:misread_ss`` and ``sense_amp:spec:misread_ff`` on the RC-extracted slice; ``sense_amp:spec:pattern``, with the pattern bench of the next issue.
    * - 6
      - A bisection that moves one bound per step returns a range end when the decision never flips, so shorted outputs give sigma 0 and pass.
      - medium
@@ -68,13 +68,13 @@ The table below holds the nine findings of the first design review of the plan, 
    * - R1
      - If no column is selected during precharge, the muxed pair is cut off from both precharge stages and keeps the last write data. When a column is then selected, charge sharing leaves about 85 mV of old data against the developed 100 mV.
      - high
-     - Part of the column mux (``sa_colmux``), not built yet. The mux's description carries the rule: exactly one column stays selected through every precharge, and ``sel`` changes only at the start of a precharge.
-     - ``release1:cell:sa_colmux:precharge_select`` in ``signoff/pending``; a misread sequence with a write just before the precharge, when the slice exists.
+     - The mux (``sa_colmux``) is drawn, and its description carries the rule: exactly one column stays selected through every precharge, and ``sel`` changes only at the start of a precharge. The misread bench keeps the rule and reads the other column right after a write in both polarities (pairs 4 to 7 of its schedule), so the muxed pair is restored only through the newly selected column. At ss_hot those reads keep a margin of at least 90.7 mV at the amplifier against the 100 mV developed.
+     - ``benches/misread.sp`` pairs 4 to 7; ``sense_amp:spec:misread_ss`` and ``sense_amp:spec:misread_ff``.
    * - R2
      - The slice exposes only the muxed pair, so a bench may put the 100 fF bitline load on ``mbl`` and ``mblb``. The mux resistance is then hidden from the amplifier's kick, and the unselected column keeps only four cells' capacitance, so the misread and pattern rows can pass on a slice that fails with real bitlines.
      - high
-     - Part of the slice (``sa_column``), not built yet. Its description carries the rule: all four column lines are exposed and loaded to 100 fF on the array side, the 100 mV is developed there, and no capacitor is placed on the muxed pair.
-     - ``release1:cell:sa_column:array_side_load`` in ``signoff/pending``.
+     - The slice (``sa_column``) exposes all four column lines and the muxed pair. The misread bench measures each column line's own capacitance on the extracted slice with everything off, sets its bench capacitor to the rest of 100 fF, measures the total again, and develops the 100 mV on the array side with a current source; it places no capacitor on ``mbl`` or ``mblb``.
+     - ``sense_amp:spec:cond_misread_bitline`` (each line 100 fF with the slice's own) and ``sense_amp:spec:cond_misread_dvin`` (100 mV on the array side); ``tests/benches.test`` case misread-drawn-load (20 fF added on one line shows in its drawn capacitance).
    * - R3
      - When no sizing point meets every row, a tool that writes no sizes file leaves the schematic and the layout with nothing to read, so the rows that are met can't be signed off either. The extracted block already misses energy (108.3 fJ on RC extraction), so this case is likely.
      - high

@@ -1,5 +1,5 @@
 ..  ----------------------------------------------------------------------
-..  read_path.rst    Read path around the amplifier, cells still to draw
+..  read_path.rst    Read path around the amplifier: its cells, the slice and the misread bench
 ..  ----------------------------------------------------------------------
 
 ==========================
@@ -9,7 +9,7 @@ Read Path Around sa_latch
 1. Cells
 ========
 
-The amplifier sits below a 2:1 column mux (``sa_colmux``) and one precharge and equalise stage per column (``sa_precharge``), at the pitch of two columns of the project's own 6T cell (``sram_6t``). The two-column slice ``sa_column`` holds all of them. The precharge stage and the mux are drawn and signed off. The slice is not drawn yet and stands in ``signoff/pending``. This document states what each cell must do, so that its benches can test it.
+The amplifier sits below a 2:1 column mux (``sa_colmux``) and one precharge and equalise stage per column (``sa_precharge``), at the pitch of two columns of the project's own 6T cell (``sram_6t``). The two-column slice ``sa_column`` holds all of them. The precharge stage, the mux and the slice are drawn and pass drc, lvs and pex in ``signoff run``. This document states what each cell must do, how it is drawn, and what the misread bench of the slice measures on its RC-extracted netlist.
 
 2. Precharge and equalise (sa_precharge)
 ========================================
@@ -53,7 +53,7 @@ The sizes, set in ``design/sa_precharge/sa_precharge.sizes.tcl``, were chosen on
      - 0.94
      - 15.4
 
-The drawn sizes are 2.0 um for each precharge device and 0.84 um for the equaliser, at L = 0.15 um. The row precharge_restore of ``signoff/sense_amp.toml`` holds the difference at 10 mV at ss_hot on the RC-extracted stage, with the condition row cond_precharge_bitline on its loads. The planted fault equalise_open opens the equaliser's channel at its ``blb`` terminal, in the schematic and the layout, and leaves the pair 24.6 mV apart on RC extraction, so the row catches it (``signoff run``, faults).
+The drawn sizes are 2.0 um for each precharge device and 0.84 um for the equaliser, at L = 0.15 um. The row precharge_restore of ``signoff/sense_amp.toml`` holds the difference at 10 mV at ss_hot on the RC-extracted stage, with the condition row cond_precharge_bitline on its loads. The planted fault equalise_open opens the equaliser's channel at its ``blb`` terminal, in the schematic and the layout, and leaves the pair 24.6 mV apart on RC extraction, so the row catches it (``signoff run``, faults, entry equalise_open_restore).
 
 3. Column mux (sa_colmux)
 =========================
@@ -118,3 +118,110 @@ On a 100 fF column the array-side difference changes the 100 mV developed by a f
 ===============================
 
 The slice exposes all four column lines (``bl0``, ``blb0``, ``bl1``, ``blb1``) as well as the muxed pair ``mbl`` and ``mblb``. Its benches bring each column line to 100 fF on the array side of the mux, with the trimmed array's own lines counted in, and develop the 100 mV read differential there. No bench capacitor is placed on ``mbl`` or ``mblb``. A load on the muxed pair would hide the mux resistance between the amplifier and the bitline, so a kick from the amplifier would act on a stiff 100 fF instead of on a local node of about 10 fF, and the unselected column would keep only four cells' capacitance, so its half-selected cells would never see the stress of a full bitline.
+
+Drawn slice
+-----------
+
+``design/sa_column/sa_column_layout.tcl`` places the signed-off GDS of the four cells at the pitch of two bit cells (2.94 um), from the bottom up: the amplifier, turned over left to right so that its ``bl`` input lies under the mux's ``mbl``; the mux; the two precharge stages side by side; and four rows of two bit cells, the first and third rows turned over top to bottom so that n-wells and p-taps abut. The muxed pair jogs on metal2 from the mux's outputs to the amplifier's inputs (15 nm on ``mbl``, 45 nm on ``mblb``). The script reads the places it joins from the cells' port labels, so a cell that grows with its sizes moves the rest. The schematic and symbol are written by ``design/sa_column/draw_schematic.tcl``, and the sizes file sources the four cells' own.
+
+Each cell has its own rails, so the slice joins the supplies:
+
+- vss: the bit cells' metal2 vss lines, a metal3 strap across the first row, and a metal3 line down the slice's axis to the mux's vss rail and the amplifier's vss bar.
+- vdd: metal2 lines on the axis and on both edges from the precharge rail through every vdd rail of the array, and two metal3 lines from the precharge rail to the mux's n-tap rail and on to the amplifier's top rail. With the axis line alone, ``blb0`` and ``bl1`` carried 2.4 fF more to vdd than ``bl0`` and ``blb1``; the edge lines give each column line one vdd line beside it.
+
+The GDS box is 3.47 x 57.955 um (201.1 um\ :sup:`2`); the amplifier's ring sides and the edge vdd lines are shared with the neighbouring slices. ``signoff run --only drc,lvs,pex`` passes for the slice, and ``make views`` renders it.
+
+.. figure:: sa_column.png
+   :width: 120px
+
+   The slice, rendered by ``make views``: bit cells at the top, then the precharge stages, the mux and the amplifier.
+
+Wiring of the slice
+-------------------
+
+Summed over the pieces of each net in ``signoff extract signoff/sense_amp.toml sa_column``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net pair
+     - Capacitance (fF)
+     - Note
+   * - xl_q / xl_qb
+     - 5.867 / 5.869
+     - as in the amplifier alone
+   * - xl_x1 / xl_x2, xl_g1 / xl_g2
+     - 3.624 / 3.592, 3.870 / 3.840
+     - as in the amplifier alone
+   * - mbl / mblb
+     - 2.321 / 2.348
+     - the amplifier's inputs, 1.2 % apart
+   * - bl0 / blb0
+     - 7.536 / 8.603
+     - the swap in the mux couples ``blb0`` and ``bl1`` by 1.15 fF
+   * - bl1 / blb1
+     - 8.857 / 7.684
+     - the same swap
+
+``make symmetry`` runs the symmetry check on the amplifier inside the slice, with its nets named by the instance (``xl_q``) and the muxed pair as its inputs. It passes: the worst total is 1.16 % (``mbl``/``mblb``) and the worst mirrored coupling 0.070 fF. The column lines are not among its pairs: mirrored about the slice's axis, ``blb0``/``bl1`` differ by 2.95 % and by 0.110 fF in their coupling to vdd, which lies past the check's 0.1 fF and is 0.1 % of the 100 fF column.
+
+The misread bench measures each column line with everything off (``drawn_ff``): on the RC netlist at ss_hot 13.02, 13.85, 14.33 and 12.94 fF on ``bl0``, ``blb0``, ``bl1`` and ``blb1``, with the devices' junctions in. The bench capacitor takes the rest of 100 fF.
+
+5. Misread bench (benches/misread.sp)
+=====================================
+
+``benches/misread.sp`` is written by ``benches/misread_deck.tcl`` from a schedule of eight pairs of a write and a read. Each pair precharges for 0.3 ns with the write column selected, writes full-swing data through the mux from a bench driver on the muxed pair for 0.8 ns (one word line on), precharges and equalises for 1.5 ns with the read column selected, develops exactly 100 mV of the opposite data on the array side of that column, and fires SAE 0.5 ns after the precharge ends. A bench current source of 50 uA develops the differential and stops as the pair reaches 100 mV, so the differential is the same at every corner and sample (``dvin_mv``, 100.1 to 100.2 mV at ss_hot and ff_cold, held by the row cond_misread_dvin). Pairs 0 to 3 read the column just written, in both polarities on both columns; pairs 4 to 7 read the other column right after the write (R1), so the muxed pair is restored only through the newly selected column. ``sel`` changes only at the start of a precharge.
+
+SAE also isolates the amplifier's inputs. It stays high from a read through the next write and falls with ``pre_b`` at the start of the next read's precharge, so the amplifier has 2.0 ns to reset. A read is right when ``dout`` - ``doutb`` has the right sign and at least half the supply 1 ns (``tsae``) after SAE starts to rise; an undecided read counts as a misread. The bench prints ``misreads``, ``margin_mv`` (the least differential at the amplifier, ``mbl`` - ``mblb`` with the sign of the data, as SAE starts to rise), each read's margin and ``dvin_mv``, and each line's drawn capacitance and its total (``cbl_ff``, held at 100 fF by the row cond_misread_bitline).
+
+Its tests (``tests/benches.test``, misread cases) run it on the schematic slice and on stand-ins written by ``tests/cases/column_cases.tcl``: crossed outputs misread all eight reads with the margin kept; a crossed mux gives a margin of about -99 mV and eight misreads; 2 pF on each output leaves every read undecided; 20 fF added on ``bl0`` shows in its drawn capacitance within 0.1 fF; a missing netlist gives no count. On the schematic at tt the margin is 98.7 mV against the 100 mV developed.
+
+Run time
+--------
+
+One run of the RC-extracted slice takes 8.5 s at ss_hot and 9.2 s at ff_cold on one thread (``signoff sim signoff/sense_amp.toml misread --corner ss_hot --samples 0``). With the default sparse solver the transient took 13 s, most of it in matrix factoring, and KLU (``.option klu`` in the deck) gives the same figures in 4.9 s of analysis. The rows run 40 samples at ss_hot and at ff_cold, and the stretch row misread_low_vdd 40 samples at each of two supplies at both corners.
+
+Figures on RC extraction
+------------------------
+
+From ``signoff sim signoff/sense_amp.toml misread --corner C --samples 40 --at vdd=1.5`` on the CI seeds, before ``signoff run``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples with a misread
+     - Misreads in the worst sample
+     - Least margin_mv
+   * - ss_hot, 1.5 V
+     - 20 of 40 (1 to 4 reads each)
+     - 4 of 8 (sample 8)
+     - 90.7
+   * - ff_cold, 1.5 V
+     - 0 of 40
+     - 0
+     - 94.3
+
+misread_ff is met. misread_ss is not and stays open in ``signoff/pending``. Each failing sample misreads in one polarity only, and its reads there are late rather than wrong: sample 8 gives ``dout`` - ``doutb`` of +0.07 V and +0.11 V on the two cross reads where the right answer is +1.5 V. The sample's offset (sigma 16.6 mV on the CI seeds, open in offset_sigma) takes part of the 90 mV that reaches the amplifier, and the RC-extracted latch, slowed by the wiring of ``q`` and ``qb`` (delay_ss 773.7 ps nominal), then regenerates past the 1 ns window at ss_hot. On the schematic slice every read of the nominal run at ss_hot resolves to within 10 mV of the rails.
+
+The SAE sequence was chosen on the nominal RC run at ss_hot, on an earlier form of the schedule (a precharge of 0.5 ns to 0.76 ns before the write, and the next pair starting 0.3 ns after SAE rises):
+
+.. list-table::
+   :header-rows: 1
+
+   * - SAE in the pair
+     - Nominal misreads at ss_hot
+     - What it showed
+   * - falls at the end of the precharge before the write, so the amplifier samples the write swing
+     - 4 of 8
+     - after a write, ``x1`` and ``x2`` start the read 87 mV apart (0.82 and 0.91 V), since the write swing on ``g2`` cut ``x2`` off from the tail during the reset
+   * - high through the write, falls 0.5 ns into the read precharge
+     - 5 of 8
+     - ``q`` reaches only 1.436 V against 1.502 V on ``qb`` in the 1.5 ns left to reset, and the latch repeats its last decision
+   * - high through the write, falls with ``pre_b`` (kept)
+     - 0 of 8
+     - 20 of 40 samples misread, above
+
+On a copy of the extracted netlist with the two reset devices of ``q`` and ``qb`` at 0.84 um instead of 0.42 um, 32 of 40 samples misread, so a stronger reset alone does not help. The architecture's latch precharges its internal nodes ``x1`` and ``x2`` as well as ``q`` and ``qb``; the drawn amplifier resets ``q`` and ``qb`` only, and its internal nodes keep part of the last decision.
+
+The fault equalise_open, run on the same 40 samples at ss_hot in a patched copy, gives 24 of 40 samples with a misread, 5 in the worst, and a least margin of 76.6 mV against 90.7 mV. Since misread_ss fails without the fault, the fault entry equalise_open that names it cannot show the fault and is listed in ``signoff/pending``; the entry equalise_open_restore, on the same patch, is caught by precharge_restore.

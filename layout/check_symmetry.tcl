@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------------
 # check_symmetry.tcl    Matched-pair capacitance of an extracted netlist
 # ----------------------------------------------------------------------
-# Usage: tclsh layout/check_symmetry.tcl NETLIST
+# Usage: tclsh layout/check_symmetry.tcl NETLIST ?PAIRS?
+# PAIRS lists the pair nets, first and second member of each pair in
+# turn, for a netlist whose nets carry other names (the amplifier inside
+# the read-path slice); without it the amplifier's own pairs are used.
 # Exits 0 on PASS, 1 on FAIL and 2 when the netlist cannot be checked.
 
 source [file join [file dirname [file normalize [info script]]] .. checks spice_lines.tcl]
 
-# Matched pairs, first member and second
+# Matched pairs of the amplifier, first member and second
 set pairs {{q qb} {x1 x2} {g1 g2} {dout doutb} {bl blb}}
 
 # Limits in percent of the smaller total and in fF
@@ -60,11 +63,31 @@ proc farads {text} {
     expr {$number * [dict get $::scales $scale]}
 }
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh layout/check_symmetry.tcl NETLIST"
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    puts stderr "usage: tclsh layout/check_symmetry.tcl NETLIST ?PAIRS?"
     exit 2
 }
 set netlist [lindex $argv 0]
+
+# Pairs given on the command line: an even number of distinct net names
+if {[llength $argv] == 2} {
+    set names [lindex $argv 1]
+    if {[catch {llength $names} count] || $count == 0 || $count % 2 != 0} {
+        give_up pairs "\"$names\" is not a list of pairs of net names"
+    }
+    foreach name $names {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            give_up pairs "\"$name\" is not a net name"
+        }
+    }
+    if {[llength [lsort -unique $names]] != $count} {
+        give_up pairs "a net is named twice in \"$names\""
+    }
+    set pairs {}
+    foreach {one two} $names {
+        lappend pairs [list $one $two]
+    }
+}
 
 if {[catch {open $netlist r} channel]} {
     give_up $netlist "cannot read the netlist ($channel)"

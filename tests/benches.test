@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# benches.test    Tests of the sense, kickback and standby benches
+# benches.test    Tests of the sense, kickback, misread and standby benches
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lib.tcl]
@@ -100,6 +100,66 @@ test energy-split-sum "the energy split accounts for energy_fj" -body {
     lassign [lsort -real $totals] least most
     list [expr {abs($least - $low) < 0.2}] [expr {abs($most - $high) < 0.2}] [expr {$rest < 2}]
 } -result {1 1 1}
+
+# ----------------------------------------------------------------------
+# Misread
+# ----------------------------------------------------------------------
+
+# The misread rows draw 40 samples, which the tests leave out: each
+# case runs the one nominal point of its corner.
+proc column {name} {
+    return tests/cases/sa_column_$name.spice
+}
+
+# Each line is brought to 100 fF with the slice's own capacitance, the
+# developed differential lands on 100 mV, and every read of the
+# schematic slice is right.  By hand the amplifier sees the developed
+# differential less what the mux has not yet passed at SAE, so its
+# margin lies a little under 100 mV; a factor of 2 or a turned sign
+# falls outside.
+test misread-conditions "the misread bench runs at the conditions of the specification" -body {
+    set text [simulate misread tt misread_conditions --schematic --samples 0]
+    lassign [figure $text misread margin_mv] least -
+    lassign [figure $text misread drawn_ff] low high
+    list [near $text misread cbl_ff 100 0.01] [near $text misread dvin_mv 100 0.6] \
+        [near $text misread misreads 0 0] [expr {$least > 95 && $least < 100.6}] \
+        [expr {$low > 1 && $high < 20}]
+} -result {1 1 1 1 1}
+
+test misread-swapped-outputs "crossed outputs misread every read with the margin kept" -body {
+    set text [simulate misread tt misread_swapped --schematic --samples 0 -D netlist=[column swapped_outputs]]
+    lassign [figure $text misread margin_mv] least -
+    list [near $text misread misreads 8 0] [expr {$least > 95}]
+} -result {1 1}
+
+test misread-crossed-mux "a crossed mux gives a negative margin and misreads every read" -body {
+    set text [simulate misread tt misread_crossed --schematic --samples 0 -D netlist=[column crossed_mux]]
+    lassign [figure $text misread margin_mv] least -
+    lassign [figure $text misread read_margin_mv] low high
+    list [near $text misread misreads 8 0] [expr {$least < -95 && $least > -100.6}] [expr {$high < 0}]
+} -result {1 1 1}
+
+test misread-slow-outputs "outputs that stay under half the supply count as misreads" -body {
+    set text [simulate misread tt misread_slow --schematic --samples 0 -D netlist=[column slow_outputs]]
+    lassign [figure $text misread margin_mv] least -
+    list [near $text misread misreads 8 0] [expr {$least > 95}]
+} -result {1 1}
+
+# 20 fF added on bl0 inside the slice: the bench finds it in the drawn
+# capacitance and still brings every line to 100 fF
+test misread-drawn-load "a known load on one line appears in its drawn capacitance" -body {
+    set plain [simulate misread tt misread_plain --schematic --samples 0]
+    set heavy [simulate misread tt misread_heavy --schematic --samples 0 -D netlist=[column heavy_bl0]]
+    lassign [figure $plain misread drawn_ff] plain_low plain_high
+    lassign [figure $heavy misread drawn_ff] heavy_low heavy_high
+    list [expr {abs(($heavy_high - $plain_high) - 20) < 0.1}] \
+        [expr {abs($heavy_low - $plain_low) < 0.1}] [near $heavy misread cbl_ff 100 0.01]
+} -result {1 1 1}
+
+test misread-missing "a missing slice netlist gives no misread count" -body {
+    set text [simulate misread tt misread_missing --schematic --samples 0 -D netlist=tests/cases/no_such_netlist.spice]
+    list [has_figure $text misread misreads] [regexp {there is no file} $text]
+} -result {0 1}
 
 # ----------------------------------------------------------------------
 # Standby

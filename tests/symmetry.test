@@ -11,8 +11,8 @@ set fixture tests/fixtures/sa_latch_first_rc.spice
 # Run the check on a netlist and return {exit_status output}.  exec
 # appends a line of its own to the output of a failed command, and it
 # is dropped here.
-proc check {netlist} {
-    if {[catch {exec tclsh layout/check_symmetry.tcl $netlist 2>@1} text options]} {
+proc check {netlist args} {
+    if {[catch {exec tclsh layout/check_symmetry.tcl $netlist {*}$args 2>@1} text options]} {
         lassign [dict get $options -errorcode] kind - status
         if {$kind ne "CHILDSTATUS"} {
             return -options $options $text
@@ -156,6 +156,47 @@ test symmetry-hand-sum "x1 and x2 of the first layout match an awk sum" -body {
         [expr {abs($hand_first - 2.13) <= 0.01}] \
         [expr {abs($hand_second - 1.45) <= 0.01}]
 } -result {1 1 1 1}
+
+# ----------------------------------------------------------------------
+# Pairs given on the command line, as for the amplifier in the slice
+# ----------------------------------------------------------------------
+
+# The x pair named the other way round and first: the rows follow the
+# names, and x2 is now the first member, 3.05% below x1
+test symmetry-pairs-given "pairs named on the command line are the ones checked" -body {
+    lassign [check [case total_over_first] "x2 x1 q qb g1 g2 dout doutb bl blb"] status text
+    list $status [lrange [row $text x2/x1] 0 2] [regexp -line {^x2/x1\s+FAIL} $text] \
+        [regexp -line {^q/qb\s+PASS} $text] [regexp -line {^x1/x2} $text] [printed_verdict $text]
+} -result {1 {2.135 2.200 -3.05} 1 1 0 1}
+
+# A pair left out makes its nets their own mirrors, so q's coupling to
+# g1 is held against qb's coupling to g1, not to g2
+test symmetry-pairs-left-out "a pair left out is not mirrored" -body {
+    lassign [check [case mirrored] "q qb x1 x2"] status text
+    list $status [regexp -line {^q/qb\s+FAIL\s+coupling to g1} $text] [printed_verdict $text]
+} -result {1 1 1}
+
+test symmetry-pairs-odd "an odd number of pair names is not checked" -body {
+    lassign [check [case mirrored] "q qb x1"] status text
+    list $status [regexp {pairs: "q qb x1" is not a list of pairs of net names} $text] \
+        [printed_verdict $text]
+} -result {2 1 0}
+
+test symmetry-pairs-twice "a net named twice is not checked" -body {
+    lassign [check [case mirrored] "q qb q x2"] status text
+    list $status [regexp {pairs: a net is named twice} $text] [printed_verdict $text]
+} -result {2 1 0}
+
+test symmetry-pairs-bad-name "a pair name that is not a net name is not checked" -body {
+    lassign [check [case mirrored] "q qb x-1 x2"] status text
+    list $status [regexp {pairs: "x-1" is not a net name} $text] [printed_verdict $text]
+} -result {2 1 0}
+
+test symmetry-pairs-absent "a named pair net absent from the netlist is not checked" -body {
+    lassign [check [case mirrored] "q qb xl_x1 x2"] status text
+    list $status [regexp {pair net xl_x1 does not appear in subcircuit sa_latch} $text] \
+        [printed_verdict $text]
+} -result {2 1 0}
 
 # ----------------------------------------------------------------------
 # Inputs that cannot be checked

@@ -10,8 +10,8 @@ S {}
 E {}
 T {Precharge and equalise, pre_b active low} -120 -360 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP0
-W="tcleval($w_precharge)"
-L="tcleval($l_precharge)"
+W="tcleval($w_restore)"
+L="tcleval($l_restore)"
 nf=1
 mult=1
 model=pfet_01v8
@@ -21,8 +21,8 @@ C {lab_pin.sym} -20 -200 0 0 {name=l1 sig_type=std_logic lab=pre_b}
 C {lab_pin.sym} 20 -230 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -200 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP1
-W="tcleval($w_precharge)"
-L="tcleval($l_precharge)"
+W="tcleval($w_restore)"
+L="tcleval($l_restore)"
 nf=1
 mult=1
 model=pfet_01v8
@@ -33,7 +33,7 @@ C {lab_pin.sym} 220 -230 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -200 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MEQ
 W="tcleval($w_equalise)"
-L="tcleval($l_precharge)"
+L="tcleval($l_restore)"
 nf=1
 mult=1
 model=pfet_01v8

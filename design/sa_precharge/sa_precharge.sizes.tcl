@@ -6,6 +6,6 @@
 # back to the supply, and the equaliser shorts the pair, within the
 # 1.5 ns precharge at ss_hot.
 
-set w_precharge   2.0
+set w_restore     2.0
 set w_equalise    0.84
-set l_precharge   0.15
+set l_restore     0.15

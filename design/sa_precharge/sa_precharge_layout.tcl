@@ -22,8 +22,8 @@ if {[catch {
 
 source $root/checks/device_rules.tcl
 source $sizes
-foreach {name width} [list w_precharge $w_precharge w_equalise $w_equalise] {
-    foreach {key value} [list W $width L $l_precharge] {
+foreach {name width} [list w_restore $w_restore w_equalise $w_equalise] {
+    foreach {key value} [list W $width L $l_restore] {
         set problem [device_rules::problem sky130_fd_pr__pfet_01v8 $key $value]
         if {$problem ne ""} {
             error "$sizes: $name: $problem"
@@ -74,9 +74,9 @@ box values 0 0 0 0
 # bl, gate, blb above
 set x0 [expr {$x_bl - 0.145}]
 set g0 [expr {$x0 + $column_end}]
-set g0_end [expr {$g0 + $l_precharge}]
+set g0_end [expr {$g0 + $l_restore}]
 set g1 [expr {$g0_end + $column}]
-set g1_end [expr {$g1 + $l_precharge}]
+set g1_end [expr {$g1 + $l_restore}]
 set x1 [expr {$g1_end + $column_end}]
 set x_vdd [expr {($g0_end + $g1) / 2.0}]
 set x_blb_cut [expr {$g1_end + 0.055 + $half}]
@@ -94,7 +94,7 @@ rect nsc 0.12 [expr {$tap_height / 2.0 - $half}] [expr {$width - 0.12}] [expr {$
 rect mcon 0.12 [expr {$tap_height / 2.0 - $half}] [expr {$width - 0.12}] [expr {$tap_height / 2.0 + $half}]
 
 set p0 [expr {$tap_height + $tap_to_diff}]
-set p1 [expr {$p0 + $w_precharge}]
+set p1 [expr {$p0 + $w_restore}]
 rect pdiff $x0 $p0 $x1 $p1
 
 # Poly bar joining the gates above the precharge row, with its contact

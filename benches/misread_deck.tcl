@@ -1,0 +1,335 @@
+# ----------------------------------------------------------------------
+# misread_deck.tcl    Writes the misread bench of the read-path slice
+# ----------------------------------------------------------------------
+# Usage: tclsh benches/misread_deck.tcl
+#
+# The bench runs a fixed schedule of write and read pairs on sa_column.
+# Its waveforms are long PWL lists, one point pair per edge, so they are
+# written from the schedule below rather than typed.  Every time in them
+# is an expression of the deck's parameters and of the specification's
+# (tpre, tsae, tedge, dvin), so the deck follows the specification.
+# Run it again after a change here and commit benches/misread.sp with it.
+
+set here [file dirname [file normalize [info script]]]
+
+# Pairs: the column written, whether the write drives bl low (1) or blb
+# low (0), and the column read.  The read always develops the opposite
+# of the data just written, so a muxed pair or column line that keeps
+# its write swing pulls the read the wrong way.  Pairs 0 to 3 read the
+# column just written; pairs 4 to 7 read the other column right after
+# the write (R1 of the design review), so the muxed pair is restored
+# only through the newly selected column.
+set pairs {
+    {0 1 0}
+    {0 0 0}
+    {1 1 1}
+    {1 0 1}
+    {0 1 1}
+    {1 0 0}
+    {0 0 1}
+    {1 1 0}
+}
+
+# Phase starts within a pair, as parameter expressions
+#   0                      precharge before the write, sel set to the
+#                          write column
+#   tprew                  write, word line of row (pair mod 4) on
+#   tprew+twrite           precharge of the read, sel set to the read
+#                          column; SAE of the last read falls
+#   tprew+twrite+tpre      development on the array side
+#   tprew+twrite+tpre+tdev SAE rises; the next pair starts thold later
+#
+# SAE also isolates the amplifier's inputs, so it stays high from a read
+# through the next write and falls with pre_b at the start of the next
+# read's precharge.  The amplifier then never sees the write swing on
+# the muxed pair except while the precharge restores it, and it has
+# tpre + tdev to reset.  The output is judged tsae after SAE rises.
+set start(prew)  0
+set start(write) {tprew}
+set start(pre)   {tprew+twrite}
+set start(dev)   {tprew+twrite+tpre}
+set start(sae)   {tprew+twrite+tpre+tdev}
+
+proc at {pair phase {offset {}}} {
+    global start
+    set text "tstart+$pair*tpair+$start($phase)"
+    if {[string index $offset 0] eq "-"} {
+        append text $offset
+    } elseif {$offset ne ""} {
+        append text +$offset
+    }
+    return "{$text}"
+}
+
+# A PWL list that holds each level from its time and moves over tedge.
+# levels is a list of {time level} in time order, from time 0.
+proc pwl {levels} {
+    set points {}
+    set last {}
+    foreach entry $levels {
+        lassign $entry time level
+        if {$last eq ""} {
+            lappend points 0 $level
+        } elseif {$level ne $last} {
+            lappend points $time $last "[string range $time 0 end-1]+tedge\}" $level
+        }
+        set last $level
+    }
+    return $points
+}
+
+# SPICE lines of a source, at most a few points a line
+proc wave {name plus minus levels} {
+    set points [pwl $levels]
+    set lines [list "$name $plus $minus pwl("]
+    for {set i 0} {$i < [llength $points]} {incr i 8} {
+        lappend lines "+ [join [lrange $points $i [expr {$i + 7}]] { }]"
+    }
+    lappend lines "+ )"
+    join $lines \n
+}
+
+set count [llength $pairs]
+set vdd {{vdd}}
+
+# ----------------------------------------------------------------------
+# Levels of each control, pair by pair
+# ----------------------------------------------------------------------
+
+set pre_b [list [list 0 $vdd]]
+set sae   [list [list 0 0]]
+set write [list [list 0 0]]
+foreach name {sel0 sel1 sel_b0 sel_b1 dat datb wl0 wl1 wl2 wl3 en_bl0 en_blb0 en_bl1 en_blb1} {
+    set levels($name) {}
+}
+set levels(sel0)   [list [list 0 0]]
+set levels(sel1)   [list [list 0 0]]
+set levels(sel_b0) [list [list 0 $vdd]]
+set levels(sel_b1) [list [list 0 $vdd]]
+set levels(dat)    [list [list 0 $vdd]]
+set levels(datb)   [list [list 0 $vdd]]
+foreach name {wl0 wl1 wl2 wl3 en_bl0 en_blb0 en_bl1 en_blb1} {
+    set levels($name) [list [list 0 0]]
+}
+
+proc select {pair phase column} {
+    global levels vdd
+    set other [expr {1 - $column}]
+    lappend levels(sel$column) [list [at $pair $phase] $vdd]
+    lappend levels(sel_b$column) [list [at $pair $phase] 0]
+    lappend levels(sel$other) [list [at $pair $phase] 0]
+    lappend levels(sel_b$other) [list [at $pair $phase] $vdd]
+}
+
+set checks {}
+set pair 0
+foreach entry $pairs {
+    lassign $entry written bl_low read
+    set row [expr {$pair % 4}]
+
+    # Precharge before the write
+    lappend pre_b [list [at $pair prew] 0]
+    select $pair prew $written
+    # Data set up in the middle of that precharge, with the driver off
+    lappend levels(dat)  [list [at $pair prew {tprew/2}] [expr {$bl_low ? 0 : $vdd}]]
+    lappend levels(datb) [list [at $pair prew {tprew/2}] [expr {$bl_low ? $vdd : 0}]]
+    # Write through the mux, word line inside the driver's window
+    lappend pre_b [list [at $pair write] $vdd]
+    lappend write [list [at $pair write] 1]
+    lappend levels(wl$row) [list [at $pair write {twl}] $vdd]
+    lappend levels(wl$row) [list [at $pair pre {-twl-tedge}] 0]
+    lappend write [list [at $pair pre {-tedge}] 0]
+
+    # Precharge and equalise for tpre, the read column selected; SAE of
+    # the last read falls
+    lappend pre_b [list [at $pair pre] 0]
+    if {$pair > 0} {
+        lappend sae [list [at $pair pre] 0]
+    }
+    select $pair pre $read
+    lappend pre_b [list [at $pair dev {-tedge}] $vdd]
+
+    # Development of the opposite data on the read column's array side
+    set low [expr {$bl_low ? "blb$read" : "bl$read"}]
+    lappend levels(en_$low) [list [at $pair dev] 1]
+    lappend levels(en_$low) [list [at $pair sae] 0]
+
+    # SAE rises; dout goes high when blb is the low line
+    lappend sae [list [at $pair sae] $vdd]
+    lappend checks [list $pair $written $read $bl_low]
+    incr pair
+}
+lappend sae [list [at [expr {$count - 1}] sae {tsae}] 0]
+
+# ----------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------
+
+set out [open [file join $here misread.sp] w]
+puts $out "* ----------------------------------------------------------------------
+* misread.sp    Misread testbench of the two-column read-path slice
+* ----------------------------------------------------------------------
+* Generated by benches/misread_deck.tcl from its schedule; edit that
+* script and run it again.
+*
+* $count pairs of a write and a read.  Each pair precharges for tprew with
+* the write column selected, writes full-swing data through the mux,
+* precharges and equalises for tpre with the read column selected, then
+* develops exactly dvin of the opposite data on the array side of that
+* column with a current source that stops at dvin, and fires SAE.  SAE
+* stays high through the next write and falls with pre_b at the start
+* of the next read's precharge; each output is judged tsae after SAE
+* rises, where half the supply decides a read.  The
+* column lines are brought to cbl each on the array side, with the
+* slice's own lines counted in; no capacitor is placed on mbl or mblb.
+
+.param vdd=1.8
+.include ../spec/sense_amp.spec
+
+* KLU factors the RC-extracted slice about three times faster than the
+* default sparse solver, with the same figures
+.option klu
+
+* Phases of a pair.  The next pair's precharge starts thold after SAE
+* rises, once the amplifier is isolated.
+.param thold=0.2n
+.param tprew=0.3n
+.param twrite=0.8n
+.param tdev=0.5n
+.param tpair={tprew+twrite+tpre+tdev+thold}
+.param twl=0.1n
+.param tstart=0.2n
+.param idev=50u
+.param dstop=0.4m
+.param dwidth=0.3m
+"
+puts $out "xdut bl0 blb0 bl1 blb1 mbl mblb wl0 wl1 wl2 wl3 pre_b sel0 sel1 sel_b0 sel_b1 sae dout doutb vamp 0 sa_column"
+puts $out "vamp vamp 0 {vdd}"
+puts $out "cdout  dout  0 {cload}"
+puts $out "cdoutb doutb 0 {cload}"
+puts $out "
+* Column loads: the bench part is set in the control block so that each
+* line carries cbl with its drawn capacitance.  The resistors hold the
+* floating lines at VDD for the operating point and are 10 us on 100 fF.
+cbl0  bl0  0 {cbl}
+cblb0 blb0 0 {cbl}
+cbl1  bl1  0 {cbl}
+cblb1 blb1 0 {cbl}
+rbl0  bl0  vamp 100meg
+rblb0 blb0 vamp 100meg
+rbl1  bl1  vamp 100meg
+rblb1 blb1 vamp 100meg
+
+* Small-signal probe of each line for its capacitance, off in the
+* transient
+iac_bl0  0 bl0  dc 0 ac 0
+iac_blb0 0 blb0 dc 0 ac 0
+iac_bl1  0 bl1  dc 0 ac 0
+iac_blb1 0 blb1 dc 0 ac 0
+
+* Development: a current out of the low line that stops as the pair
+* reaches dvin on the array side.  The current falls over dwidth; its
+* tail carries the pair about dstop further, so it lands on dvin
+.func stop(d) {0.5 * (1 - tanh((d - dvin + dstop) / dwidth))}
+bdev_bl0  bl0  0 i = idev * v(en_bl0)  * stop(v(blb0) - v(bl0))
+bdev_blb0 blb0 0 i = idev * v(en_blb0) * stop(v(bl0) - v(blb0))
+bdev_bl1  bl1  0 i = idev * v(en_bl1)  * stop(v(blb1) - v(bl1))
+bdev_blb1 blb1 0 i = idev * v(en_blb1) * stop(v(bl1) - v(blb1))
+
+* Write driver on the muxed pair, off outside the write phase
+swr  mbl  dat  write 0 swdrv
+swrb mblb datb write 0 swdrv
+.model swdrv sw vt=0.5 vh=0.1 ron=50 roff=1e12
+"
+puts $out [wave vpre pre_b 0 $pre_b]
+puts $out [wave vsae sae 0 $sae]
+puts $out [wave vwrite write 0 $write]
+foreach name {sel0 sel1 sel_b0 sel_b1 dat datb wl0 wl1 wl2 wl3 en_bl0 en_blb0 en_bl1 en_blb1} {
+    puts $out [wave v$name $name 0 $levels($name)]
+}
+puts $out "
+* Pair timing read back by the control block, one volt a second
+vtpair t_pair 0 {tpair}
+vtprew t_prew 0 {tprew}
+vtsae t_sae 0 {tsae}
+vthold t_hold 0 {thold}
+vtedge t_edge 0 {tedge}
+vtstart t_start 0 {tstart}
+vdvin  d_vin  0 {dvin}
+vcbl   c_bl   0 {cbl}
+vtstop t_stop 0 [at [expr {$count - 1}] sae {tsae+tedge+0.1n}]
+
+.control
+* Drawn capacitance of each line, everything off and the lines at VDD:
+* the probe's current over the line's voltage at 1 MHz, less the bench
+* capacitor.  The bench capacitor then takes the rest of cbl.
+op
+let target = v(c_bl)
+set target = \$&target
+let tstop = v(t_stop)
+set tstop = \$&tstop
+"
+foreach line {bl0 blb0 bl1 blb1} {
+    puts $out "alter @iac_$line\[acmag\] = 1
+ac lin 1 1meg 1meg
+let drawn = imag(1 / v($line)) / (2 * pi * 1meg) - @c$line\[capacitance\]
+let drawn_ff = drawn * 1e15
+echo drawn_ff = \$&drawn_ff
+let bench = \$target - drawn
+alter c$line = \$&bench
+alter @iac_$line\[acmag\] = 0"
+}
+puts $out "
+* Each line's capacitance as the bench now has it"
+foreach line {bl0 blb0 bl1 blb1} {
+    puts $out "alter @iac_$line\[acmag\] = 1
+ac lin 1 1meg 1meg
+let load = imag(1 / v($line)) / (2 * pi * 1meg) * 1e15
+echo cbl_ff = \$&load
+alter @iac_$line\[acmag\] = 0"
+}
+puts $out "
+* The schedule
+tran 20p \$tstop
+let vs = v(vamp)\[0\]
+let tpair = v(t_pair)\[0\]
+let tprew = v(t_prew)\[0\]
+let tsae = v(t_sae)\[0\]
+let thold = v(t_hold)\[0\]
+let tedge = v(t_edge)\[0\]
+let tstart = v(t_start)\[0\]
+let out_diff = v(dout) - v(doutb)
+let amp_diff = v(mbl) - v(mblb)
+let misreads = 0
+let margin = 1e6
+"
+# Per read: the outputs tsae after SAE rises, and the differential at
+# the amplifier and on the read column's array side as SAE starts to
+# rise.  sign is +1 where dout must win (blb developed low).
+foreach check $checks {
+    lassign $check pair written read bl_low
+    set sign [expr {$bl_low ? 1 : -1}]
+    set next [expr {$pair + 1}]
+    puts $out "* Read $pair: column $read after a write of column $written"
+    puts $out "let col_diff = v(bl$read) - v(blb$read)"
+    puts $out "let t_out = tstart + $next * tpair - thold + tsae - 20p"
+    puts $out "let t_sae = tstart + $next * tpair - thold"
+    puts $out "meas tran out_$pair find out_diff at=\$&t_out"
+    puts $out "meas tran amp_$pair find amp_diff at=\$&t_sae"
+    puts $out "meas tran col_$pair find col_diff at=\$&t_sae"
+    puts $out "if $sign * out_$pair < 0.5 * vs"
+    puts $out "  let misreads = misreads + 1"
+    puts $out "end"
+    puts $out "let read_margin = $sign * amp_$pair * 1000"
+    puts $out "let read_dvin = $sign * col_$pair * 1000"
+    puts $out "if read_margin < margin"
+    puts $out "  let margin = read_margin"
+    puts $out "end"
+    puts $out "echo read_margin_mv = \$&read_margin"
+    puts $out "echo dvin_mv = \$&read_dvin"
+}
+puts $out "echo misreads = \$&misreads
+echo margin_mv = \$&margin
+.endc
+.end"
+close $out

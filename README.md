@@ -1,6 +1,6 @@
 # elmsense
 
-elmsense sizes SRAM sense amplifiers on SKY130 from a written specification. Its sizing tool (`sizing/elmsense`) computes hand figures from equations kept in code, with kit constants from its own characterisation benches and the wiring of the drawn block, and searches two topologies for the sizes. It is proved on a real block: `sa_latch`, a latch-type voltage sense amplifier with isolated inputs, drawn in xschem and laid out by a Magic Tcl script at the pitch of two bit cells, both of which read one sizes file (`design/sa_latch/sa_latch.sizes.tcl`). The project's own 6T bit cell, `sram_6t`, is drawn the same way and sets the pitch of the amplifier, and so are the column precharge and equalise stage, `sa_precharge`, and the 2:1 column mux, `sa_colmux`. The two-column slice follows.
+elmsense sizes SRAM sense amplifiers on SKY130 from a written specification. Its sizing tool (`sizing/elmsense`) computes hand figures from equations kept in code, with kit constants from its own characterisation benches and the wiring of the drawn block, and searches two topologies for the sizes. It is proved on a real block: `sa_latch`, a latch-type voltage sense amplifier with isolated inputs, drawn in xschem and laid out by a Magic Tcl script at the pitch of two bit cells, both of which read one sizes file (`design/sa_latch/sa_latch.sizes.tcl`). The project's own 6T bit cell, `sram_6t`, is drawn the same way and sets the pitch of the amplifier, and so are the column precharge and equalise stage, `sa_precharge`, and the 2:1 column mux, `sa_colmux`. The two-column read-path slice `sa_column` places four rows of bit cells per column, a precharge stage per column, the mux and the amplifier at one pitch, and its misread bench (`benches/misread.sp`) writes through the mux and reads both columns on its RC-extracted netlist.
 
 ## Commands
 
@@ -8,7 +8,7 @@ The main job runs the sizing tool on the default specification (`spec/sense_amp.
 
     make
 
-The tests build every netlist and layout from source, run the project's own tests (the sizing tool's under `sizing/tests/` included), check the matched pairs of the extracted amplifier (`layout/check_symmetry.tcl`, with the nominal offset beside it), run `signoff run signoff/sense_amp.toml` whole and fail when it fails, print the specification table, run the sizing tool and `elmsense compare` (hand against extracted figures, whose misses do not fail), then print the open items. The sign-off holds the amplifier to the pitch of two bit cells through the row width_sa_latch and the goal `slice_pitch_excess_um` of its configuration:
+The tests build every netlist and layout from source, run the project's own tests (the sizing tool's under `sizing/tests/` included), check the matched pairs of the extracted amplifier, alone and inside the slice (`layout/check_symmetry.tcl`, with the nominal offset beside it), run `signoff run signoff/sense_amp.toml` whole and fail when it fails, print the specification table, run the sizing tool and `elmsense compare` (hand against extracted figures, whose misses do not fail), then print the open items. The sign-off holds the amplifier to the pitch of two bit cells through the row width_sa_latch and the goal `slice_pitch_excess_um` of its configuration:
 
     make test
 
@@ -53,12 +53,13 @@ Before xschem or Magic runs, the build checks every device size in the sizes fil
 | design/sram_6t/ | schematic, symbol, sizes file and layout script of the bit cell |
 | design/sa_precharge/ | schematic, symbol, sizes file and layout script of the column precharge stage |
 | design/sa_colmux/ | schematic, symbol, sizes file and layout script of the 2:1 column mux |
+| design/sa_column/ | the two-column slice: the script that writes its schematic and symbol, its sizes file (which sources its cells') and its layout script, which places the cells' GDS |
 | layout/ | turned device strips, tracks and jumpers at the slice pitch (`turned.tcl`), the symmetry check, the PNG renderer |
 | sizing/ | the sizing tool: `elmsense`, its library under `lib/` and its tests under `tests/` |
 | char/ | characterisation decks of the kit and the files generated from them, and the wiring snapshot |
 | checks/ | build-time checks of sizes and netlists |
 | spec/ | bench conditions |
-| benches/ | ngspice testbenches run by signoff |
+| benches/ | ngspice testbenches run by signoff; the misread deck is written by `misread_deck.tcl` from its schedule |
 | signoff/ | configuration, locked limits copy, pending list |
 | doc/ | topology choice and extracted figures, amplifier layout, bit cell, sizing tool, design review table, read path |
-| tests/ | bench, offset, build, symmetry, layout procedure and size point tests, cases, fixtures, fault patches, bench mutants |
+| tests/ | bench, offset, build, symmetry, layout procedure and size point tests, cases (the stand-in slices written by `cases/column_cases.tcl` among them), fixtures, fault patches, bench mutants |
