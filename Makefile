@@ -153,11 +153,12 @@ test-benches: netlist gds
 	tclsh tests/run.tcl tests/table.test tests/benches.test tests/offset.test tests/build.test \
 	  tests/symmetry.test tests/points.test tests/turned.test
 
-# Matched pairs of the RC-extracted amplifier, alone and in the slice
-# (where its nets carry the instance's prefix and its inputs are the
-# muxed pair), with the offset bench run with mismatch off beside them
-# as the nominal offset
-SLICE_PAIRS := xl_q xl_qb xl_x1 xl_x2 xl_g1 xl_g2 dout doutb mbl mblb
+# Matched pairs of the RC-extracted amplifier, alone and in the slice,
+# with the offset bench run with mismatch off beside them as the nominal
+# offset.  In the slice the amplifier's nets carry the instance's prefix,
+# its inputs are the muxed pair, and the column lines pair up about the
+# slice's axis.
+SLICE_PAIRS := xl_q xl_qb xl_x1 xl_x2 xl_g1 xl_g2 dout doutb mbl mblb bl0 blb1 blb0 bl1
 
 symmetry: netlist gds
 	@mkdir -p $(HOME)

@@ -61,33 +61,7 @@ proc at {pair phase {offset {}}} {
     return "{$text}"
 }
 
-# A PWL list that holds each level from its time and moves over tedge.
-# levels is a list of {time level} in time order, from time 0.
-proc pwl {levels} {
-    set points {}
-    set last {}
-    foreach entry $levels {
-        lassign $entry time level
-        if {$last eq ""} {
-            lappend points 0 $level
-        } elseif {$level ne $last} {
-            lappend points $time $last "[string range $time 0 end-1]+tedge\}" $level
-        }
-        set last $level
-    }
-    return $points
-}
-
-# SPICE lines of a source, at most a few points a line
-proc wave {name plus minus levels} {
-    set points [pwl $levels]
-    set lines [list "$name $plus $minus pwl("]
-    for {set i 0} {$i < [llength $points]} {incr i 8} {
-        lappend lines "+ [join [lrange $points $i [expr {$i + 7}]] { }]"
-    }
-    lappend lines "+ )"
-    join $lines \n
-}
+source [file join $here waves.tcl]
 
 set count [llength $pairs]
 set vdd {{vdd}}
@@ -203,30 +177,8 @@ puts $out "* -------------------------------------------------------------------
 .param dstop=0.4m
 .param dwidth=0.3m
 "
-puts $out "xdut bl0 blb0 bl1 blb1 mbl mblb wl0 wl1 wl2 wl3 pre_b sel0 sel1 sel_b0 sel_b1 sae dout doutb vamp 0 sa_column"
-puts $out "vamp vamp 0 {vdd}"
-puts $out "cdout  dout  0 {cload}"
-puts $out "cdoutb doutb 0 {cload}"
+puts -nonewline $out [slice_under_test]
 puts $out "
-* Column loads: the bench part is set in the control block so that each
-* line carries cbl with its drawn capacitance.  The resistors hold the
-* floating lines at VDD for the operating point and are 10 us on 100 fF.
-cbl0  bl0  0 {cbl}
-cblb0 blb0 0 {cbl}
-cbl1  bl1  0 {cbl}
-cblb1 blb1 0 {cbl}
-rbl0  bl0  vamp 100meg
-rblb0 blb0 vamp 100meg
-rbl1  bl1  vamp 100meg
-rblb1 blb1 vamp 100meg
-
-* Small-signal probe of each line for its capacitance, off in the
-* transient
-iac_bl0  0 bl0  dc 0 ac 0
-iac_blb0 0 blb0 dc 0 ac 0
-iac_bl1  0 bl1  dc 0 ac 0
-iac_blb1 0 blb1 dc 0 ac 0
-
 * Development: a current out of the low line that stops as the pair
 * reaches dvin on the array side.  The current falls over dwidth; its
 * tail carries the pair about dstop further, so it lands on dvin
@@ -258,36 +210,8 @@ vtstart t_start 0 {tstart}
 vdvin  d_vin  0 {dvin}
 vcbl   c_bl   0 {cbl}
 vtstop t_stop 0 [at [expr {$count - 1}] sae {tsae+tedge+0.1n}]
-
-.control
-* Drawn capacitance of each line, everything off and the lines at VDD:
-* the probe's current over the line's voltage at 1 MHz, less the bench
-* capacitor.  The bench capacitor then takes the rest of cbl.
-op
-let target = v(c_bl)
-set target = \$&target
-let tstop = v(t_stop)
-set tstop = \$&tstop
 "
-foreach line {bl0 blb0 bl1 blb1} {
-    puts $out "alter @iac_$line\[acmag\] = 1
-ac lin 1 1meg 1meg
-let drawn = imag(1 / v($line)) / (2 * pi * 1meg) - @c$line\[capacitance\]
-let drawn_ff = drawn * 1e15
-echo drawn_ff = \$&drawn_ff
-let bench = \$target - drawn
-alter c$line = \$&bench
-alter @iac_$line\[acmag\] = 0"
-}
-puts $out "
-* Each line's capacitance as the bench now has it"
-foreach line {bl0 blb0 bl1 blb1} {
-    puts $out "alter @iac_$line\[acmag\] = 1
-ac lin 1 1meg 1meg
-let load = imag(1 / v($line)) / (2 * pi * 1meg) * 1e15
-echo cbl_ff = \$&load
-alter @iac_$line\[acmag\] = 0"
-}
+puts $out [line_loads]
 puts $out "
 * The schedule
 tran 20p \$tstop

@@ -38,7 +38,7 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 4
      - Opening the equaliser's gate leaves a floating gate with no DC path, and ngspice stops on the operating point.
      - high
-     - The precharge stage (``sa_precharge``) is drawn. The patch ``tests/faults/equalise_open.patch`` opens the equaliser's channel at its ``blb`` terminal in the schematic and the layout and keeps its gate on ``pre_b``, so the copy simulates. Its RC-extracted stage leaves a full-swing pair 24.6 mV apart after the 1.5 ns window at ss_hot, and the row precharge_restore (10 mV) catches it. On the misread bench of the slice the fault lowers the least margin at ss_hot from 90.7 mV to 76.6 mV and raises the samples with a misread from 20 to 24 of 40, but misread_ss fails without the fault, so that row cannot show it (the read path document, section 5).
+     - The precharge stage (``sa_precharge``) is drawn. The patch ``tests/faults/equalise_open.patch`` opens the equaliser's channel at its ``blb`` terminal in the schematic and the layout and keeps its gate on ``pre_b``, so the copy simulates. Its RC-extracted stage leaves a full-swing pair 24.6 mV apart after the 1.5 ns window at ss_hot, and the row precharge_restore (10 mV) catches it. On the misread bench of the slice the fault lowers the least margin at ss_hot from 90.7 mV to 76.6 mV and raises the samples with a misread from 20 to 25 of 40, but misread_ss fails without the fault, so that row cannot show it (the read path document, section 5).
      - ``[[fault]]`` equalise_open_restore (fails ``spec:precharge_restore``); ``[[fault]]`` equalise_open (fails ``spec:misread_ss``), listed in ``signoff/pending`` while misread_ss is open.
    * - 5
      - One precharge stage per two-column slice leaves the unselected column at a written level, and a half-selected cell flips.

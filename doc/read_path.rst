@@ -127,7 +127,9 @@ Drawn slice
 Each cell has its own rails, so the slice joins the supplies:
 
 - vss: the bit cells' metal2 vss lines, a metal3 strap across the first row, and a metal3 line down the slice's axis to the mux's vss rail and the amplifier's vss bar.
-- vdd: metal2 lines on the axis and on both edges from the precharge rail through every vdd rail of the array, and two metal3 lines from the precharge rail to the mux's n-tap rail and on to the amplifier's top rail. With the axis line alone, ``blb0`` and ``bl1`` carried 2.4 fF more to vdd than ``bl0`` and ``blb1``; the edge lines give each column line one vdd line beside it.
+- vdd: metal2 lines on the axis and on both edges through the precharge rail and every vdd rail of the array, the edge lines on down through the mux's routing band to its n-tap rail, and two metal3 lines from that rail, over the muxed pair, to the amplifier's top rail.
+
+Two versions of this routing were dropped. With the axis line alone, ``blb0`` and ``bl1`` carried 2.4 fF more to vdd than ``bl0`` and ``blb1``, and the edge lines give each column line one vdd line beside it. With the metal3 lines running on up to the precharge rail, the one on the right crossed the mux's spare track, which carries ``bl1`` in the swap, and ``blb0`` and ``bl1`` differed by 0.110 fF in their coupling to vdd.
 
 The GDS box is 3.47 x 57.955 um (201.1 um\ :sup:`2`); the amplifier's ring sides and the edge vdd lines are shared with the neighbouring slices. ``signoff run --only drc,lvs,pex`` passes for the slice, and ``make views`` renders it.
 
@@ -156,16 +158,16 @@ Summed over the pieces of each net in ``signoff extract signoff/sense_amp.toml s
    * - mbl / mblb
      - 2.321 / 2.348
      - the amplifier's inputs, 1.2 % apart
-   * - bl0 / blb0
-     - 7.536 / 8.603
-     - the swap in the mux couples ``blb0`` and ``bl1`` by 1.15 fF
-   * - bl1 / blb1
-     - 8.857 / 7.684
-     - the same swap
+   * - bl0 / blb1
+     - 7.636 / 7.797
+     - the outer lines, mirrored about the slice's axis
+   * - blb0 / bl1
+     - 8.536 / 8.763
+     - the inner lines; the swap in the mux couples them by 1.15 fF
 
-``make symmetry`` runs the symmetry check on the amplifier inside the slice, with its nets named by the instance (``xl_q``) and the muxed pair as its inputs. It passes: the worst total is 1.16 % (``mbl``/``mblb``) and the worst mirrored coupling 0.070 fF. The column lines are not among its pairs: mirrored about the slice's axis, ``blb0``/``bl1`` differ by 2.95 % and by 0.110 fF in their coupling to vdd, which lies past the check's 0.1 fF and is 0.1 % of the 100 fF column.
+``make symmetry`` runs the symmetry check on the slice as well, with the amplifier's nets named by the instance (``xl_q``), the muxed pair as its inputs, and the column lines paired about the slice's axis (``bl0`` with ``blb1``, ``blb0`` with ``bl1``). It passes: the worst total is 2.66 % (``blb0``/``bl1``) and the worst mirrored coupling 0.093 fF, to the bit cells' storage nodes, since the second column's cells repeat the first's rather than mirror them.
 
-The misread bench measures each column line with everything off (``drawn_ff``): on the RC netlist at ss_hot 13.02, 13.85, 14.33 and 12.94 fF on ``bl0``, ``blb0``, ``bl1`` and ``blb1``, with the devices' junctions in. The bench capacitor takes the rest of 100 fF.
+The misread bench measures each column line with everything off (``drawn_ff``): on the RC netlist at ss_hot 13.12, 13.78, 14.23 and 13.05 fF on ``bl0``, ``blb0``, ``bl1`` and ``blb1``, with the devices' junctions in. The bench capacitor takes the rest of 100 fF.
 
 5. Misread bench (benches/misread.sp)
 =====================================
@@ -184,7 +186,7 @@ One run of the RC-extracted slice takes 8.5 s at ss_hot and 9.2 s at ff_cold on 
 Figures on RC extraction
 ------------------------
 
-From ``signoff sim signoff/sense_amp.toml misread --corner C --samples 40 --at vdd=1.5`` on the CI seeds, before ``signoff run``:
+From ``signoff sim signoff/sense_amp.toml misread --corner C --samples 40 --at vdd=1.5`` on the CI seeds, which ``signoff run`` on the same commit repeats (misread_ss 4 in sample 8, 20 of 40 outside; misread_ff 0 in every sample), and a draw of 200 samples on a new seed (``--samples 200 --seed 20261228``):
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +203,10 @@ From ``signoff sim signoff/sense_amp.toml misread --corner C --samples 40 --at v
      - 0 of 40
      - 0
      - 94.3
+   * - ss_hot, 1.5 V, 200 samples on seed 20261228
+     - 84 of 200 (1 to 4 reads each)
+     - 4 of 8
+     - 90.4
 
 misread_ff is met. misread_ss is not and stays open in ``signoff/pending``. Each failing sample misreads in one polarity only, and its reads there are late rather than wrong: sample 8 gives ``dout`` - ``doutb`` of +0.07 V and +0.11 V on the two cross reads where the right answer is +1.5 V. The sample's offset (sigma 16.6 mV on the CI seeds, open in offset_sigma) takes part of the 90 mV that reaches the amplifier, and the RC-extracted latch, slowed by the wiring of ``q`` and ``qb`` (delay_ss 773.7 ps nominal), then regenerates past the 1 ns window at ss_hot. On the schematic slice every read of the nominal run at ss_hot resolves to within 10 mV of the rails.
 
@@ -224,4 +230,4 @@ The SAE sequence was chosen on the nominal RC run at ss_hot, on an earlier form 
 
 On a copy of the extracted netlist with the two reset devices of ``q`` and ``qb`` at 0.84 um instead of 0.42 um, 32 of 40 samples misread, so a stronger reset alone does not help. The architecture's latch precharges its internal nodes ``x1`` and ``x2`` as well as ``q`` and ``qb``; the drawn amplifier resets ``q`` and ``qb`` only, and its internal nodes keep part of the last decision.
 
-The fault equalise_open, run on the same 40 samples at ss_hot in a patched copy, gives 24 of 40 samples with a misread, 5 in the worst, and a least margin of 76.6 mV against 90.7 mV. Since misread_ss fails without the fault, the fault entry equalise_open that names it cannot show the fault and is listed in ``signoff/pending``; the entry equalise_open_restore, on the same patch, is caught by precharge_restore.
+The fault equalise_open, run on the same 40 samples at ss_hot in a patched copy, gives 25 of 40 samples with a misread, 5 in the worst, and a least margin of 76.6 mV against 90.7 mV. Since misread_ss fails without the fault, the fault entry equalise_open that names it cannot show the fault and is listed in ``signoff/pending``; the entry equalise_open_restore, on the same patch, is caught by precharge_restore.

@@ -12,10 +12,10 @@
 #   vss  the bit cells' metal2 vss lines, a metal3 strap across the first
 #        row, and a metal3 line down the slice's axis to the mux's vss
 #        rail and the amplifier's vss bar
-#   vdd  metal2 lines on the slice's axis and edges from the precharge
-#        rail up through every vdd rail of the array, and two metal3 lines from
-#        the precharge rail to the mux's n-tap rail and the amplifier's
-#        top rail
+#   vdd  metal2 lines on the slice's axis and edges through the
+#        precharge rail and every vdd rail of the array, the edge lines
+#        on down to the mux's n-tap rail, and two metal3 lines from that
+#        rail to the amplifier's top rail
 # Places on the cells are read from their port labels, so a cell that
 # grows with its sizes moves the rest.
 
@@ -222,27 +222,29 @@ rect m3 [expr {$axis - 0.165}] $latch_vss_y [expr {$axis + 0.165}] $y_strap
 # every rail of the array.  Each column line then has one vdd line
 # beside it (bl0 and blb1 the edge lines, blb0 and bl1 the axis line),
 # so the four carry the same wiring to vdd.  The edge lines are shared
-# with the neighbouring slices, as the amplifier's ring sides are.
+# with the neighbouring slices, as the amplifier's ring sides are, and
+# go on down through the mux's routing band to its n-tap rail.
 set y_pre_rail [expr {$pre_y + $pre_vdd_y}]
+set y_mux_rail [expr {$mux_y + $mux_vdd_y}]
 foreach x [list 0 $axis $pitch] {
-    rect m2 [expr {$x - $m2_half}] [expr {$y_pre_rail - 0.16}] [expr {$x + $m2_half}] [expr {[lindex $array_vdd end] + 0.16}]
-    via $x $y_pre_rail
-    foreach y $array_vdd {
+    set bottom [expr {$x == $axis ? $y_pre_rail : $y_mux_rail}]
+    rect m2 [expr {$x - $m2_half}] [expr {$bottom - 0.16}] [expr {$x + $m2_half}] [expr {[lindex $array_vdd end] + 0.16}]
+    foreach y [lsort -unique -real [list $bottom $y_pre_rail {*}$array_vdd]] {
         via $x $y
     }
 }
 
-# Two lines from the precharge rail down to the mux's n-tap rail, then
-# across the gap to the amplifier's top rail outside its inputs
-set y_mux_rail [expr {$mux_y + $mux_vdd_y}]
+# Two metal3 lines from the mux's n-tap rail, over the muxed pair, then
+# across the gap to the amplifier's top rail outside its inputs.  They
+# stop at the n-tap rail because above it the routing band's spare
+# track would lie under only one of them.
 set y_jog [expr {($latch_top + $mux_y) / 2.0}]
 set latch_vdd_x 1.13
 foreach x [list $x_vss [expr {$column + $x_vss}]] \
         x_latch [list [expr {$axis - $latch_vdd_x}] [expr {$axis + $latch_vdd_x}]] {
-    stack m1 $x $y_pre_rail
     stack m1 $x $y_mux_rail
     stack m1 $x_latch $latch_vdd_y
-    rect m3 [expr {$x - 0.165}] $y_jog [expr {$x + 0.165}] $y_pre_rail
+    rect m3 [expr {$x - 0.165}] $y_jog [expr {$x + 0.165}] $y_mux_rail
     rect m3 [expr {min($x, $x_latch) - 0.165}] [expr {$y_jog - 0.165}] [expr {max($x, $x_latch) + 0.165}] [expr {$y_jog + 0.165}]
     rect m3 [expr {$x_latch - 0.165}] $latch_vdd_y [expr {$x_latch + 0.165}] $y_jog
 }
