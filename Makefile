@@ -12,6 +12,7 @@ CHILDREN := sa_latch sram_6t sa_precharge sa_colmux
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG   := signoff/sense_amp.toml
+PYTHON_EXE ?= python3
 
 SIZES    := $(foreach cell,$(CELLS),design/$(cell)/$(cell).sizes.tcl)
 CHECKED  := $(CELLS:%=build/checks/%.sizes)
@@ -28,7 +29,7 @@ export HOME := $(CURDIR)/build/home
 # Outputs of one cell, removed whenever an input of it is refused
 outputs = build/checks/$(1).sizes build/xschem/$(1).spice build/netlist/$(1).spice build/gds/$(1).gds
 
-.PHONY: all size compare netlist gds signoff test test-benches test-sizing symmetry mutants pending topology views clean
+.PHONY: all size compare netlist gds signoff test test-benches test-sizing symmetry guard_rings mutants pending topology views clean
 
 # ----------------------------------------------------------------------
 # Main job
@@ -138,7 +139,7 @@ signoff: netlist gds
 # Tests
 # ----------------------------------------------------------------------
 
-test: netlist gds test-sizing test-benches symmetry
+test: netlist gds test-sizing test-benches symmetry guard_rings
 	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory size
 	@$(MAKE) --no-print-directory compare
@@ -151,7 +152,7 @@ test-sizing:
 test-benches: netlist gds
 	@mkdir -p $(HOME)
 	tclsh tests/run.tcl tests/table.test tests/benches.test tests/offset.test tests/build.test \
-	  tests/symmetry.test tests/points.test tests/turned.test
+	  tests/symmetry.test tests/points.test tests/turned.test tests/butterfly.test
 
 # Matched pairs of the RC-extracted amplifier, alone and in the slice,
 # with the offset bench run with mismatch off beside them as the nominal
@@ -169,6 +170,14 @@ symmetry: netlist gds
 	@signoff sim $(CONFIG) offset --corner tt --samples 0 -j 1 --out build/nominal \
 	  | grep '^offset tt:' | sed 's/^offset tt:/nominal offset, mismatch off:/'
 
+# Guard rings of every built cell against layout/guard_rings.txt, then
+# the check's own tests
+guard_rings: gds
+	@status=0; for cell in $(CELLS); do \
+	  $(PYTHON_EXE) layout/check_guard_ring.py build/gds/$$cell.gds || status=1; \
+	done; exit $$status
+	tclsh tests/run.tcl tests/guard_ring.test
+
 mutants: netlist gds
 	@mkdir -p $(HOME)
 	tclsh tests/mutants/run.tcl
@@ -178,7 +187,6 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^ *$$' || true
 
 # PNG views of the built cells, committed under doc/
-PYTHON_EXE ?= python3
 
 views: gds
 	$(PYTHON_EXE) layout/render.py build/gds/sa_latch.gds doc/sa_latch.png 180 1400

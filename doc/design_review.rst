@@ -44,7 +44,7 @@ The table below holds the nine findings of the first design review of the plan, 
      - One precharge stage per two-column slice leaves the unselected column at a written level, and a half-selected cell flips.
      - high
      - Every column gets its own precharge stage on the array side of the mux, driven by ``pre_b`` whatever the mux selects. The stage (``sa_precharge``) is drawn one column wide, and the slice (``sa_column``) places one on each column. The misread bench reads each column right after a write of the other, with both stages precharging.
-     - ``sense_amp:spec:misread_ss`` and ``sense_amp:spec:misread_ff`` on the RC-extracted slice; ``sense_amp:spec:pattern``, with the pattern bench of the next issue.
+     - ``sense_amp:spec:misread_ss`` and ``sense_amp:spec:misread_ff`` on the RC-extracted slice; ``sense_amp:spec:pattern`` (0 errors at all three corners on the RC-extracted slice, with the half-selected cells of each write on full 100 fF lines).
    * - 6
      - A bisection that moves one bound per step returns a range end when the decision never flips, so shorted outputs give sigma 0 and pass.
      - medium

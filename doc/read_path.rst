@@ -1,5 +1,5 @@
 ..  ----------------------------------------------------------------------
-..  read_path.rst    Read path around the amplifier: its cells, the slice and the misread bench
+..  read_path.rst    Read path around the amplifier, its slice and benches
 ..  ----------------------------------------------------------------------
 
 ==========================
@@ -9,7 +9,7 @@ Read Path Around sa_latch
 1. Cells
 ========
 
-The amplifier sits below a 2:1 column mux (``sa_colmux``) and one precharge and equalise stage per column (``sa_precharge``), at the pitch of two columns of the project's own 6T cell (``sram_6t``). The two-column slice ``sa_column`` holds all of them. The precharge stage, the mux and the slice are drawn and pass drc, lvs and pex in ``signoff run``. This document states what each cell must do, how it is drawn, and what the misread bench of the slice measures on its RC-extracted netlist.
+The amplifier sits below a 2:1 column mux (``sa_colmux``) and one precharge and equalise stage per column (``sa_precharge``), at the pitch of two columns of the project's own 6T cell (``sram_6t``). The two-column slice ``sa_column`` holds all of them. The precharge stage, the mux and the slice are drawn and pass drc, lvs and pex in ``signoff run``. This document states what each cell must do, how it is drawn, and what the misread and pattern benches of the slice measure on its RC-extracted netlist.
 
 2. Precharge and equalise (sa_precharge)
 ========================================
@@ -231,3 +231,30 @@ The SAE sequence was chosen on the nominal RC run at ss_hot, on an earlier form 
 On a copy of the extracted netlist with the two reset devices of ``q`` and ``qb`` at 0.84 um instead of 0.42 um, 32 of 40 samples misread, so a stronger reset alone does not help. The architecture's latch precharges its internal nodes ``x1`` and ``x2`` as well as ``q`` and ``qb``; the drawn amplifier resets ``q`` and ``qb`` only, and its internal nodes keep part of the last decision.
 
 The fault equalise_open, run on the same 40 samples at ss_hot in a patched copy, gives 25 of 40 samples with a misread, 5 in the worst, and a least margin of 76.6 mV against 90.7 mV. Since misread_ss fails without the fault, the fault entry equalise_open that names it cannot show the fault and is listed in ``signoff/pending``; the entry equalise_open_restore, on the same patch, is caught by precharge_restore.
+
+6. Pattern bench (benches/pattern.sp)
+=====================================
+
+``benches/pattern.sp`` is written by ``benches/pattern_deck.tcl``. It writes four patterns (checkerboard, its inverse, all zeros and all ones) into the eight cells of the trimmed array and reads every cell back after each pattern, one cell at a time through the mux and the amplifier, with the real cell developing the read. A write precharges for 1.5 ns with its column selected and then drives the muxed pair for 1.5 ns with its word line on. A read precharges and equalises for 1.5 ns with SAE low, turns its word line on for 0.5 ns and fires SAE as the word line falls. The column lines are brought to 100 fF as in the misread bench (row cond_pattern_bitline), and SAE stays high through the writes. The bench prints ``errors`` (reads with the wrong sign or less than half the supply 1 ns after SAE) and ``margin_mv``, the least differential at the amplifier as SAE starts to rise, signed by the stored value.
+
+A first form of the schedule wrote in 0.8 ns after a precharge of 0.3 ns. At ss_hot the mux then left the written line at 0.47 V, above the cell's 0.41 V write margin, when the word line fell, and the unrestored lines of the last write disturbed the half-selected cells, so 10 of 32 reads failed. The full precharge and the longer write remove both.
+
+The figures below are from ``signoff sim signoff/sense_amp.toml pattern --corner C --samples 0`` on the RC-extracted slice. Each run takes about 28 s on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - errors
+     - Least margin_mv
+   * - tt, 1.8 V
+     - 0
+     - 413.2
+   * - ss_hot, 1.5 V
+     - 0
+     - 170.3
+   * - ff_cold, 1.5 V
+     - 0
+     - 326.7
+
+On the schematic slice at tt the least margin is 470.6 mV. The tests in ``tests/benches.test`` hold the bench to every read right on the schematic slice with a margin between 300 mV and 600 mV, the span of a hand estimate from the read current, and to 32 errors on the stand-ins with crossed or overloaded outputs.

@@ -256,7 +256,38 @@ With W/L = 2.8 for the pass gate and 5.6 for the pull-down, equal currents give
 
 where 1.023 V is VDD less the raised Vt of the pass gate and 1.058 V is VDD less the Vt of the pull-down. Then Vq = 0.171 V and the read current is 405 uA/V\ :sup:`2` x (0.435 - 0.603 x 0.171) V\ :sup:`2` = 135 uA. This is 2.4% above the 131.49 uA of the extracted netlist at tt and 1.2% above the schematic, and the hand ``q`` level of 171 mV agrees with the simulated 172 mV. Vdsat was fitted at Vds = 1.8 V, whereas the pass gate sees about 1.63 V, so channel-length modulation leaves the simulated current slightly lower. The extracted netlist also adds wiring resistance.
 
-6. Not yet run
+6. Noise and write margins
+==========================
+
+The testbench ``benches/cell_margins.sp`` forces one storage node through a 1 mOhm resistor from a swept source and reads the other, so that one inverter's transfer curve is taken while the source overdrives the other. The resistor is 1 TOhm for the free node, and the two sweeps give the two curves of a butterfly. It runs with the word line low (hold) and with the word line and both bit lines at VDD (read). ``benches/butterfly.tcl`` turns each butterfly by 45 degrees and takes the static noise margin as the side of the largest square in the smaller lobe (the method of Seevinck, List and Lohstroh). The same deck then holds ``q`` high and sweeps ``bl`` down with the word line high, and the write margin is the ``bl`` level at which ``q`` falls through half the supply.
+
+The figures below were made by ``HOME=$PWD/build/home signoff sim signoff/sense_amp.toml cell_margins --corner C --samples 0 -j 1 --out build/cm_C`` on the RC-extracted cell, and with ``--schematic`` added for the schematic columns. The rows cell_hold_snm, cell_read_snm and cell_write_margin of ``signoff/sense_amp.toml`` hold each margin above zero at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hold SNM (mV), extracted / schematic
+     - Read SNM (mV), extracted / schematic
+     - Write margin (mV), extracted / schematic
+   * - tt, 1.8 V, 27 C
+     - 730.8 / 702.7
+     - 437.8 / 412.7
+     - 638.4 / 643.4
+   * - ss_hot, 1.5 V, 125 C
+     - 626.0 / 612.1
+     - 387.0 / 376.5
+     - 406.9 / 407.0
+   * - ff_cold, 1.5 V, -40 C
+     - 649.4 / 629.2
+     - 368.6 / 353.1
+     - 515.1 / 519.2
+
+The two lobes of every butterfly agree within 0.15 mV, as a cell of two equal inverters should. The read margin is about 60% of the hold margin, set by the read disturb of ``q`` (172 mV at tt, section 4) against the trip point of the other inverter. The cell is writable at every corner, with the least margin at ss_hot, where the pass gate is weakest against the pull-up.
+
+``tests/butterfly.test`` holds the margin script to hand figures on ideal inverters that switch fully at a trip point, whose lobes are rectangles: trips at 0.6 V and 0.9 V of 1.8 V give lobes of 600 mV and 900 mV, in either order, and trips at half of 1.5 V give 750 mV, each within the 5 mV step of the sweep. A missing curve, a value that is not a number or a line of three columns gives no margin.
+
+7. Not yet run
 ==============
 
-Read and write margins (static noise margin, write trip point), hold leakage and mismatch were not run. They come with the two-column read-path slice and its benches. The read current has no row in the specification table, and its figures above are for design only.
+Hold leakage and the margins under mismatch were not run. The read current has no binding row in the specification table; the stretch row cell_read_current prints it at the three corners.

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# benches.test    Tests of the sense, kickback, misread and standby benches
+# benches.test    Tests of the sense, kickback, read path and cell benches
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lib.tcl]
@@ -160,6 +160,58 @@ test misread-missing "a missing slice netlist gives no misread count" -body {
     set text [simulate misread tt misread_missing --schematic --samples 0 -D netlist=tests/cases/no_such_netlist.spice]
     list [has_figure $text misread misreads] [regexp {there is no file} $text]
 } -result {0 1}
+
+# ----------------------------------------------------------------------
+# Pattern
+# ----------------------------------------------------------------------
+
+# Every cell of the schematic slice is written and read back in four
+# patterns.  By hand a cell drawing its tt read current of about 130 uA
+# for the 0.5 ns development moves a line of about 110 fF by some
+# 0.6 V, less as the line falls and the current with it, so the least
+# margin at the amplifier lies between 300 mV and 600 mV.
+test pattern-conditions "the pattern bench reads every cell right on the schematic slice" -body {
+    simulate pattern tt pattern_conditions --schematic --samples 0
+    set least [lindex [logged pattern_conditions pattern tt margin_mv] 0]
+    set loads [logged pattern_conditions pattern tt cbl_ff]
+    list [logged pattern_conditions pattern tt errors] \
+        [expr {[tcl::mathfunc::min {*}$loads] > 99.99 && [tcl::mathfunc::max {*}$loads] < 100.01}] \
+        [expr {$least > 300 && $least < 600}]
+} -result {0 1 1}
+
+test pattern-swapped-outputs "crossed outputs give an error on every read" -body {
+    simulate pattern tt pattern_swapped --schematic --samples 0 -D netlist=[column swapped_outputs]
+    logged pattern_swapped pattern tt errors
+} -result 32
+
+# With 2 pF on each output a run of reads of one value leaves the
+# output charged from the last, so the stand-in with loaded outputs is
+# not used here
+test pattern-weak-outputs "outputs held under half the supply count as errors" -body {
+    simulate pattern tt pattern_weak --schematic --samples 0 -D netlist=[column weak_outputs]
+    logged pattern_weak pattern tt errors
+} -result 32
+
+test pattern-missing "a missing slice netlist gives no error count" -body {
+    set text [simulate pattern tt pattern_missing --schematic --samples 0 -D netlist=tests/cases/no_such_netlist.spice]
+    list [has_figure $text pattern errors] [regexp {there is no file} $text]
+} -result {0 1}
+
+# ----------------------------------------------------------------------
+# Cell margins
+# ----------------------------------------------------------------------
+
+# The read margin lies under the hold margin, and the write margin
+# between zero and the supply, with the cell in the state the write
+# sweep needs
+test cell-margins-order "the margins of the schematic cell are ordered" -body {
+    set text [simulate cell_margins tt cell_margins_order --schematic --samples 0]
+    lassign [figure $text cell_margins hold_snm_mv] hold -
+    lassign [figure $text cell_margins read_snm_mv] read -
+    lassign [figure $text cell_margins write_margin_mv] write -
+    list [expr {$read > 0 && $read < $hold}] [expr {$hold < 900}] \
+        [expr {$write > 0 && $write < 1800}] [near $text cell_margins q_start_vdd 1 0.01]
+} -result {1 1 1 1}
 
 # ----------------------------------------------------------------------
 # Standby

@@ -40,6 +40,25 @@ proc near {text bench name target tolerance} {
     expr {abs($low - $target) <= $tolerance && abs($high - $target) <= $tolerance}
 }
 
+# Values that a run printed under a name, read from its log, for a bench
+# whose figures outrun signoff's one-line summary
+proc logged {out bench corner name} {
+    set path build/tests/$out/spec/$bench/$corner/run.log
+    if {[catch {open $path r} channel]} {
+        error "no log $path"
+    }
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {- value} [regexp -all -inline -line "^$name = ($::number)\\s*\$" $text] {
+        lappend found $value
+    }
+    if {[llength $found] == 0} {
+        error "no $name in $path"
+    }
+    return $found
+}
+
 proc has_figure {text bench name} {
     expr {![catch {figure $text $bench $name}]}
 }

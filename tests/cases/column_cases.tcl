@@ -47,6 +47,14 @@ set cases {
 Cslow0 dout vss 2p
 Cslow1 doutb vss 2p}
 
+    weak_outputs
+    {Each output is held towards vss by 1 kOhm inside the slice, so
+     neither can reach half the supply: every read is undecided.}
+    {XL mbl mblb sae dout doutb vdd vss sa_latch}
+    {XL mbl mblb sae dout doutb vdd vss sa_latch
+Rweak0 dout vss 1k
+Rweak1 doutb vss 1k}
+
     heavy_bl0
     {bl0 carries 20 fF more inside the slice, so its drawn capacitance
      is 20 fF above blb0's and the bench capacitor 20 fF smaller.}
