@@ -63,7 +63,7 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 9
      - The CI budget for faults was too low.
      - medium
-     - The budget plans 15 minutes for faults and 48 minutes in all. This block has three faults, each a rebuilt and extracted copy.
+     - The budget plans 15 minutes for faults and 48 minutes in all. The block has six fault entries, each a rebuilt and extracted copy. On 2 cores the clean-clone CI of commit 3956937 took 23 min 47 s in all, with 243 s in the faults group and 1020 s in the spec group, where the misread rows and their stretch row run 240 samples of the slice.
      - The CI run's own time, read from its log.
    * - R1
      - If no column is selected during precharge, the muxed pair is cut off from both precharge stages and keeps the last write data. When a column is then selected, charge sharing leaves about 85 mV of old data against the developed 100 mV.
