@@ -230,6 +230,32 @@ The SAE sequence was chosen on the nominal RC run at ss_hot, on an earlier form 
 
 On a copy of the extracted netlist with the two reset devices of ``q`` and ``qb`` at 0.84 um instead of 0.42 um, 32 of 40 samples misread, so a stronger reset alone does not help. The architecture's latch precharges its internal nodes ``x1`` and ``x2`` as well as ``q`` and ``qb``; the drawn amplifier resets ``q`` and ``qb`` only, and its internal nodes keep part of the last decision.
 
+Two PMOS devices that precharge ``x1`` and ``x2`` while SAE is low (0.42/0.15, gates on SAE) were added to copies of the RC-extracted netlists of the last ``signoff run``, without wiring of their own, and the same CI samples were run again. The table below compares the copies with the drawn block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Drawn block
+     - With x1 and x2 precharged
+   * - misread_ss, samples with a misread (worst)
+     - 20 of 40 (4)
+     - 5 of 40 (3)
+   * - delay_ss, both polarities (ps)
+     - 719.0, 773.7
+     - 765.2, 756.5
+   * - delay_tt, both polarities (ps)
+     - 380.7, 389.4
+     - 426.6, 422.0
+   * - energy_tt, both cycles (fJ)
+     - 110.0, 115.0
+     - 119.9, 121.5
+   * - offset_sigma, 40 CI samples (mV)
+     - 16.63
+     - 18.30
+
+The precharged internal nodes remove the hysteresis, so the two ss_hot delays come together, but they do not close misread_ss, and they cost three rows that are already open. The drawn latch was not changed.
+
 The fault equalise_open, run on the same 40 samples at ss_hot in a patched copy, gives 25 of 40 samples with a misread, 5 in the worst, and a least margin of 76.6 mV against 90.7 mV. Since misread_ss fails without the fault, the fault entry equalise_open that names it cannot show the fault and is listed in ``signoff/pending``; the entry equalise_open_restore, on the same patch, is caught by precharge_restore.
 
 6. Pattern bench (benches/pattern.sp)
