@@ -172,7 +172,7 @@ The misread bench measures each column line with everything off (``drawn_ff``): 
 5. Misread bench (benches/misread.sp)
 =====================================
 
-``benches/misread.sp`` is written by ``benches/misread_deck.tcl`` from a schedule of eight pairs of a write and a read. Each pair precharges for 0.3 ns with the write column selected, writes full-swing data through the mux from a bench driver on the muxed pair for 0.8 ns (one word line on), precharges and equalises for 1.5 ns with the read column selected, develops exactly 100 mV of the opposite data on the array side of that column, and fires SAE 0.5 ns after the precharge ends. A bench current source of 50 uA develops the differential and stops as the pair reaches 100 mV, so the differential is the same at every corner and sample (``dvin_mv``, 100.1 to 100.2 mV at ss_hot and ff_cold, held by the row cond_misread_dvin). Pairs 0 to 3 read the column just written, in both polarities on both columns; pairs 4 to 7 read the other column right after the write (R1), so the muxed pair is restored only through the newly selected column. ``sel`` changes only at the start of a precharge.
+``benches/misread.sp`` is written by ``benches/misread_deck.tcl`` from a schedule of eight pairs of a write and a read. Each pair precharges for 0.3 ns with the write column selected, writes full-swing data through the mux from a bench driver on the muxed pair for 0.8 ns (one word line on), precharges and equalises for 1.5 ns with the read column selected, develops exactly 100 mV of the opposite data on the array side of that column, and fires SAE 0.5 ns after the precharge ends. At ss_hot the write leaves the written column line at 0.08 V to 0.17 V and the muxed pair at the rails. A bench current source of 50 uA develops the differential and stops as the pair reaches 100 mV, so the differential is the same at every corner and sample (``dvin_mv``, 100.1 to 100.2 mV at ss_hot and ff_cold, held by the row cond_misread_dvin). Pairs 0 to 3 read the column just written, in both polarities on both columns; pairs 4 to 7 read the other column right after the write (R1), so the muxed pair is restored only through the newly selected column. ``sel`` changes only at the start of a precharge.
 
 SAE also isolates the amplifier's inputs. It stays high from a read through the next write and falls with ``pre_b`` at the start of the next read's precharge, so the amplifier has 2.0 ns to reset. A read is right when ``dout`` - ``doutb`` has the right sign and at least half the supply 1 ns (``tsae``) after SAE starts to rise; an undecided read counts as a misread. The bench prints ``misreads``, ``margin_mv`` (the least differential at the amplifier, ``mbl`` - ``mblb`` with the sign of the data, as SAE starts to rise), each read's margin and ``dvin_mv``, and each line's drawn capacitance and its total (``cbl_ff``, held at 100 fF by the row cond_misread_bitline).
 
@@ -181,7 +181,7 @@ Its tests (``tests/benches.test``, misread cases) run it on the schematic slice 
 Run time
 --------
 
-One run of the RC-extracted slice takes 8.5 s at ss_hot and 9.2 s at ff_cold on one thread (``signoff sim signoff/sense_amp.toml misread --corner ss_hot --samples 0``). With the default sparse solver the transient took 13 s, most of it in matrix factoring, and KLU (``.option klu`` in the deck) gives the same figures in 4.9 s of analysis. The rows run 40 samples at ss_hot and at ff_cold, and the stretch row misread_low_vdd 40 samples at each of two supplies at both corners.
+One run of the RC-extracted slice takes 8.5 s at ss_hot and 9.2 s at ff_cold on one thread (``signoff sim signoff/sense_amp.toml misread --corner ss_hot --samples 0``). With the default sparse solver the transient took 13 s, most of it in matrix factoring, and KLU (``.option klu`` in the deck) gives the same figures in 4.9 s of analysis. The rows run 40 samples at ss_hot and at ff_cold, and the stretch row misread_low_vdd 40 samples at each of two supplies at both corners. In the clean-clone CI of commit 3956937 on 2 cores the spec group, with these 240 runs of the slice, took 1020 s. The stretch row misses in 129 of its 160 runs, 8 misreads in the worst, since the latch does not decide within 1 ns at 1.2 V.
 
 Figures on RC extraction
 ------------------------
