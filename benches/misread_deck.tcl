@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # misread_deck.tcl    Writes the misread bench of the read-path slice
 # ----------------------------------------------------------------------
-# Usage: tclsh benches/misread_deck.tcl
+# Usage: tclsh benches/misread_deck.tcl ?-reads? ?OUT?
 #
 # The bench runs a fixed schedule of write and read pairs on sa_column.
 # Its waveforms are long PWL lists, one point pair per edge, so they are
@@ -9,20 +9,44 @@
 # is an expression of the deck's parameters and of the specification's
 # (tpre, tsae, tedge, dvin), so the deck follows the specification.
 # Run it again after a change here and commit benches/misread.sp with it.
+# With -reads the write phase drives nothing and turns no word line on,
+# so each read follows only the reads before it; that deck is a study
+# and is written to OUT, never committed.
 
 set here [file dirname [file normalize [info script]]]
+set writes 1
+set output [file join $here misread.sp]
+foreach argument $argv {
+    if {$argument eq "-reads"} {
+        set writes 0
+    } elseif {[string index $argument 0] eq "-"} {
+        puts stderr "misread_deck: unknown option $argument"
+        exit 2
+    } else {
+        set output [file normalize $argument]
+    }
+}
 
 # Pairs: the column written, whether the write drives bl low (1) or blb
 # low (0), and the column read.  The read always develops the opposite
 # of the data just written, so a muxed pair or column line that keeps
-# its write swing pulls the read the wrong way.  Pairs 0 to 3 read the
-# column just written; pairs 4 to 7 read the other column right after
-# the write (R1 of the design review), so the muxed pair is restored
-# only through the newly selected column.
+# its write swing pulls the read the wrong way.  Pairs 0 to 7 read the
+# column just written, two pairs for each polarity and column.  The
+# first of each two reads the opposite of the last decision; the second
+# writes the opposite of the decision that the amplifier holds through
+# the write and reads that decision again, as a read of one cell, a
+# write of another cell of the same column and a read of the first cell
+# do in an array.  Pairs 8 to 11 read the other column right after the
+# write, so the muxed pair is restored only through the newly selected
+# column.
 set pairs {
     {0 1 0}
+    {0 1 0}
+    {0 0 0}
     {0 0 0}
     {1 1 1}
+    {1 1 1}
+    {1 0 1}
     {1 0 1}
     {0 1 1}
     {1 0 0}
@@ -103,16 +127,22 @@ foreach entry $pairs {
 
     # Precharge before the write
     lappend pre_b [list [at $pair prew] 0]
-    select $pair prew $written
+    if {$writes} {
+        select $pair prew $written
+    } else {
+        select $pair prew $read
+    }
     # Data set up in the middle of that precharge, with the driver off
     lappend levels(dat)  [list [at $pair prew {tprew/2}] [expr {$bl_low ? 0 : $vdd}]]
     lappend levels(datb) [list [at $pair prew {tprew/2}] [expr {$bl_low ? $vdd : 0}]]
     # Write through the mux, word line inside the driver's window
     lappend pre_b [list [at $pair write] $vdd]
-    lappend write [list [at $pair write] 1]
-    lappend levels(wl$row) [list [at $pair write {twl}] $vdd]
-    lappend levels(wl$row) [list [at $pair pre {-twl-tedge}] 0]
-    lappend write [list [at $pair pre {-tedge}] 0]
+    if {$writes} {
+        lappend write [list [at $pair write] 1]
+        lappend levels(wl$row) [list [at $pair write {twl}] $vdd]
+        lappend levels(wl$row) [list [at $pair pre {-twl-tedge}] 0]
+        lappend write [list [at $pair pre {-tedge}] 0]
+    }
 
     # Precharge and equalise for tpre, the read column selected; SAE of
     # the last read falls
@@ -139,15 +169,38 @@ lappend sae [list [at [expr {$count - 1}] sae {tsae}] 0]
 # Deck
 # ----------------------------------------------------------------------
 
-set out [open [file join $here misread.sp] w]
+# The conditions file, relative to the deck
+proc relative {from to} {
+    set from [file split [file normalize $from]]
+    set to [file split [file normalize $to]]
+    while {[llength $from] && [lindex $from 0] eq [lindex $to 0]} {
+        set from [lrange $from 1 end]
+        set to [lrange $to 1 end]
+    }
+    set up [lrepeat [llength $from] ..]
+    return [join [concat $up $to] /]
+}
+set conditions [relative [file dirname $output] [file join $here .. spec sense_amp.spec]]
+
+if {$writes} {
+    set title "Misread testbench of the two-column read-path slice"
+    set schedule "$count pairs of a write and a read"
+    set write_text "writes full-swing data through the mux,"
+} else {
+    set title "Misread study of the slice, reads only"
+    set schedule "$count reads with the write driver off"
+    set write_text "which is the read column here, drives nothing,"
+}
+
+set out [open $output w]
 puts $out "* ----------------------------------------------------------------------
-* misread.sp    Misread testbench of the two-column read-path slice
+* [file tail $output]    $title
 * ----------------------------------------------------------------------
 * Generated by benches/misread_deck.tcl from its schedule; edit that
 * script and run it again.
 *
-* $count pairs of a write and a read.  Each pair precharges for tprew with
-* the write column selected, writes full-swing data through the mux,
+* $schedule.  Each pair precharges for tprew with
+* the write column selected, $write_text
 * precharges and equalises for tpre with the read column selected, then
 * develops exactly dvin of the opposite data on the array side of that
 * column with a current source that stops at dvin, and fires SAE.  SAE
@@ -158,7 +211,7 @@ puts $out "* -------------------------------------------------------------------
 * slice's own lines counted in; no capacitor is placed on mbl or mblb.
 
 .param vdd=1.8
-.include ../spec/sense_amp.spec
+.include $conditions
 
 * KLU factors the RC-extracted slice about three times faster than the
 * default sparse solver, with the same figures

@@ -4,7 +4,9 @@
 
 .param vdd=1.8
 
-* Cycle 0 warms up with bl low, cycle 1 reads blb low, cycle 2 reads bl low
+* Cycle 0 is the first read after idle, from the operating point, with
+* bl low; cycle 1 reads blb low and cycle 2 bl low, each after a read of
+* the opposite data
 .include lines.inc
 
 .tran 2p {3*tcyc}
@@ -17,19 +19,27 @@ let cyc = v(t_cyc)[0]
 let end1 = 2 * cyc
 let end2 = 3 * cyc
 
-* Delay and energy of cycles 1 and 2
+* Delay of all three reads
+meas tran t_sae0  when v(sae)=$&half rise=1
+meas tran t_doutb0 when v(doutb)=$&half rise=1 from=0 to=$&cyc
 meas tran t_sae1  when v(sae)=$&half rise=2
 meas tran t_dout  when v(dout)=$&half rise=1 from=$&cyc to=$&end1
 meas tran t_sae2  when v(sae)=$&half rise=3
 meas tran t_doutb when v(doutb)=$&half rise=1 from=$&end1 to=$&end2
-meas tran q_cyc1 integ i(vamp) from=$&cyc to=$&end1
-meas tran q_cyc2 integ i(vamp) from=$&end1 to=$&end2
+let d_idle_doutb = (t_doutb0 - t_sae0) * 1e12
 let d_rise_dout  = (t_dout - t_sae1) * 1e12
 let d_rise_doutb = (t_doutb - t_sae2) * 1e12
-let e_cyc1 = -q_cyc1 * vs * 1e15
-let e_cyc2 = -q_cyc2 * vs * 1e15
+echo delay_idle_ps = $&d_idle_doutb
+echo delay_ps = $&d_idle_doutb
 echo delay_ps = $&d_rise_dout
 echo delay_ps = $&d_rise_doutb
+
+* Energy of cycles 1 and 2.  Cycle 0 starts with every node already
+* reset, so its window would leave out the precharge charge.
+meas tran q_cyc1 integ i(vamp) from=$&cyc to=$&end1
+meas tran q_cyc2 integ i(vamp) from=$&end1 to=$&end2
+let e_cyc1 = -q_cyc1 * vs * 1e15
+let e_cyc2 = -q_cyc2 * vs * 1e15
 echo energy_fj = $&e_cyc1
 echo energy_fj = $&e_cyc2
 

@@ -54,6 +54,16 @@ test sense-both "delay_ps and energy_fj are printed for both reads" -body {
         [regexp {delay_ps=} $line] [regexp {energy_fj=} $line]
 } -result {1 1 1 1}
 
+# The first read starts from the operating point, after an idle time
+# with SAE low, and its delay is one of those judged
+test sense-idle "the first read after idle is among the delays judged" -body {
+    set text [simulate sense tt sense_idle --schematic]
+    lassign [figure $text sense delay_idle_ps] idle -
+    lassign [figure $text sense delay_ps] low high
+    list [has_figure $text sense t_doutb0] [expr {$idle > 0 && $idle >= $low && $idle <= $high}] \
+        [llength [logged sense_idle sense tt delay_ps]]
+} -result {1 1 3}
+
 # The delay is timed between 50% crossings, on an SAE edge of 50 ps from
 # 10% to 90%, with 100 mV on 100 fF lines and 5 fF on each output.
 test sense-conditions "the sense bench runs at the conditions of the specification" -body {
@@ -111,6 +121,84 @@ proc column {name} {
     return tests/cases/sa_column_$name.spice
 }
 
+# Reads in the committed deck, one "Read N" comment each
+proc deck_reads {} {
+    set channel [open benches/misread.sp]
+    set text [read $channel]
+    close $channel
+    regexp -all -line {^\* Read [0-9]+:} $text
+}
+set reads [deck_reads]
+
+# The committed deck is the generator's output.  The copy lies in
+# another folder, so its path to the conditions file differs.
+test misread-deck-current "benches/misread.sp is what its generator writes" -body {
+    file mkdir build/tests/deck
+    exec tclsh benches/misread_deck.tcl build/tests/deck/misread.sp
+    set texts {}
+    foreach path {build/tests/deck/misread.sp benches/misread.sp} {
+        set channel [open $path]
+        lappend texts [regsub -line {^\.include \S+/spec/sense_amp\.spec$} [read $channel] {.include CONDITIONS}]
+        close $channel
+    }
+    string equal {*}$texts
+} -result 1
+
+# A read of one cell, a write of the opposite data to another cell of
+# the same column and a read of the first cell: the amplifier holds the
+# second read's data through the write.  The schedule must hold it in
+# both polarities on both columns.
+test misread-deck-held-data "the schedule reads held data after an opposite write, each column and polarity" -body {
+    set channel [open benches/misread_deck.tcl]
+    set text [read $channel]
+    close $channel
+    regexp {set pairs \{\n(.*?)\n\}} $text -> pairs
+    set found {}
+    for {set index 1} {$index < [llength $pairs]} {incr index} {
+        lassign [lindex $pairs [expr {$index - 1}]] - low_before read_before
+        lassign [lindex $pairs $index] written low read
+        if {$written == $read && $read == $read_before && $low == $low_before} {
+            lappend found $read$low
+        }
+    }
+    lsort -unique $found
+} -result {00 01 10 11}
+
+# The reads-only study deck keeps the write driver and every word line
+# off, and reads the same schedule
+test misread-deck-reads "the reads-only deck never writes" -body {
+    file mkdir build/tests/deck_reads
+    exec tclsh benches/misread_deck.tcl -reads build/tests/deck_reads/misread.sp
+    set channel [open build/tests/deck_reads/misread.sp]
+    set text [read $channel]
+    close $channel
+    set sources {}
+    foreach name {vwrite vwl0 vwl1 vwl2 vwl3} {
+        set points missing
+        regexp -line "^$name \\S+ 0 pwl\\(\n\\+ (.*)\n\\+ \\)" $text -> points
+        lappend sources [string trim $points]
+    }
+    list $sources [regexp -all -line {^\* Read [0-9]+:} $text]
+} -result [list {{0 0} {0 0} {0 0} {0 0} {0 0}} $reads]
+
+test misread-deck-option "the generator refuses an unknown option" -body {
+    list [catch {exec tclsh benches/misread_deck.tcl -write build/tests/misread_bad.sp} text] \
+        [regexp {unknown option -write} $text] [file exists build/tests/misread_bad.sp]
+} -result {1 1 0}
+
+# The summary line of a misread run stops short of its last figures, so
+# these tests read the run's log: least and greatest of a name, and
+# whether both lie within a tolerance of a target
+proc span {out name} {
+    set values [logged $out misread tt $name]
+    list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
+}
+
+proc within_span {out name target tolerance} {
+    lassign [span $out $name] low high
+    expr {abs($low - $target) <= $tolerance && abs($high - $target) <= $tolerance}
+}
+
 # Each line is brought to 100 fF with the slice's own capacitance, the
 # developed differential lands on 100 mV, and every read of the
 # schematic slice is right.  By hand the amplifier sees the developed
@@ -118,48 +206,48 @@ proc column {name} {
 # margin lies a little under 100 mV; a factor of 2 or a turned sign
 # falls outside.
 test misread-conditions "the misread bench runs at the conditions of the specification" -body {
-    set text [simulate misread tt misread_conditions --schematic --samples 0]
-    lassign [figure $text misread margin_mv] least -
-    lassign [figure $text misread drawn_ff] low high
-    list [near $text misread cbl_ff 100 0.01] [near $text misread dvin_mv 100 0.6] \
-        [near $text misread misreads 0 0] [expr {$least > 95 && $least < 100.6}] \
+    simulate misread tt misread_conditions --schematic --samples 0
+    lassign [span misread_conditions margin_mv] least -
+    lassign [span misread_conditions drawn_ff] low high
+    list [within_span misread_conditions cbl_ff 100 0.01] [within_span misread_conditions dvin_mv 100 0.6] \
+        [within_span misread_conditions misreads 0 0] [expr {$least > 95 && $least < 100.6}] \
         [expr {$low > 1 && $high < 20}]
 } -result {1 1 1 1 1}
 
 test misread-swapped-outputs "crossed outputs misread every read with the margin kept" -body {
-    set text [simulate misread tt misread_swapped --schematic --samples 0 -D netlist=[column swapped_outputs]]
-    lassign [figure $text misread margin_mv] least -
-    list [near $text misread misreads 8 0] [expr {$least > 95}]
+    simulate misread tt misread_swapped --schematic --samples 0 -D netlist=[column swapped_outputs]
+    lassign [span misread_swapped margin_mv] least -
+    list [within_span misread_swapped misreads $reads 0] [expr {$least > 95}]
 } -result {1 1}
 
 test misread-crossed-mux "a crossed mux gives a negative margin and misreads every read" -body {
-    set text [simulate misread tt misread_crossed --schematic --samples 0 -D netlist=[column crossed_mux]]
-    lassign [figure $text misread margin_mv] least -
-    lassign [figure $text misread read_margin_mv] low high
-    list [near $text misread misreads 8 0] [expr {$least < -95 && $least > -100.6}] [expr {$high < 0}]
+    simulate misread tt misread_crossed --schematic --samples 0 -D netlist=[column crossed_mux]
+    lassign [span misread_crossed margin_mv] least -
+    lassign [span misread_crossed read_margin_mv] low high
+    list [within_span misread_crossed misreads $reads 0] [expr {$least < -95 && $least > -100.6}] [expr {$high < 0}]
 } -result {1 1 1}
 
 test misread-slow-outputs "outputs that stay under half the supply count as misreads" -body {
-    set text [simulate misread tt misread_slow --schematic --samples 0 -D netlist=[column slow_outputs]]
-    lassign [figure $text misread margin_mv] least -
-    list [near $text misread misreads 8 0] [expr {$least > 95}]
+    simulate misread tt misread_slow --schematic --samples 0 -D netlist=[column slow_outputs]
+    lassign [span misread_slow margin_mv] least -
+    list [within_span misread_slow misreads $reads 0] [expr {$least > 95}]
 } -result {1 1}
 
 # 20 fF added on bl0 inside the slice: the bench finds it in the drawn
 # capacitance and still brings every line to 100 fF
 test misread-drawn-load "a known load on one line appears in its drawn capacitance" -body {
-    set plain [simulate misread tt misread_plain --schematic --samples 0]
-    set heavy [simulate misread tt misread_heavy --schematic --samples 0 -D netlist=[column heavy_bl0]]
-    lassign [figure $plain misread drawn_ff] plain_low plain_high
-    lassign [figure $heavy misread drawn_ff] heavy_low heavy_high
+    simulate misread tt misread_plain --schematic --samples 0
+    simulate misread tt misread_heavy --schematic --samples 0 -D netlist=[column heavy_bl0]
+    lassign [span misread_plain drawn_ff] plain_low plain_high
+    lassign [span misread_heavy drawn_ff] heavy_low heavy_high
     list [expr {abs(($heavy_high - $plain_high) - 20) < 0.1}] \
-        [expr {abs($heavy_low - $plain_low) < 0.1}] [near $heavy misread cbl_ff 100 0.01]
+        [expr {abs($heavy_low - $plain_low) < 0.1}] [within_span misread_heavy cbl_ff 100 0.01]
 } -result {1 1 1}
 
 test misread-missing "a missing slice netlist gives no misread count" -body {
     set text [simulate misread tt misread_missing --schematic --samples 0 -D netlist=tests/cases/no_such_netlist.spice]
-    list [has_figure $text misread misreads] [regexp {there is no file} $text]
-} -result {0 1}
+    list [catch {logged misread_missing misread tt misreads}] [regexp {there is no file} $text]
+} -result {1 1}
 
 # ----------------------------------------------------------------------
 # Pattern

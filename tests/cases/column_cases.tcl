@@ -28,20 +28,21 @@ regsub -all -line {^\*\* (sch|sym)_path: .*\n} $text "" text
 set cases {
     swapped_outputs
     {The amplifier's outputs are crossed at the slice's ports, so every
-     read comes out inverted: 8 misreads, with the margin unchanged.}
+     read comes out inverted and misreads, with the margin unchanged.}
     {XL mbl mblb sae dout doutb vdd vss sa_latch}
     {XL mbl mblb sae doutb dout vdd vss sa_latch}
 
     crossed_mux
     {The mux's outputs are crossed, so the amplifier sees each column's
-     data inverted: 8 misreads, and the margin at mbl and mblb is the
-     developed differential with its sign turned.}
+     data inverted: every read misreads, and the margin at mbl and mblb
+     is the developed differential with its sign turned.}
     {XM bl0 blb0 bl1 blb1 mbl mblb sel0 sel1 sel_b0 sel_b1 vdd vss sa_colmux}
     {XM bl0 blb0 bl1 blb1 mblb mbl sel0 sel1 sel_b0 sel_b1 vdd vss sa_colmux}
 
     slow_outputs
     {Each output carries 2 pF inside the slice, so neither reaches half
-     the supply within the SAE window: 8 reads undecided, 8 misreads.}
+     the supply within the SAE window: every read is undecided and
+     misreads.}
     {XL mbl mblb sae dout doutb vdd vss sa_latch}
     {XL mbl mblb sae dout doutb vdd vss sa_latch
 Cslow0 dout vss 2p
