@@ -9,7 +9,7 @@ Sense Amplifier Design Review Findings
 1. Findings
 ===========
 
-The table below holds the nine findings of the first design review of the plan, in the order of that review, the cases of the second review (R1 to R3), and findings 10 to 22 of the review of the first sign-off and of the plan changes it caused. Each row gives the failing case, its severity, the fix or the reason for none, and what covers it: a file, a make target or a signoff row (``sense_amp:spec:ROW``). Rows whose part comes with a later part of the project name that part.
+The table below holds the nine findings of the first design review of the plan, in the order of that review, the cases of the second review (R1 to R3), findings 10 to 22 of the review of the first sign-off and of the plan changes it caused, and the cases found on the RC-extracted slice and amplifier (S1 and S2). Each row gives the failing case, its severity, the fix or the reason for none, and what covers it: a file, a make target or a signoff row (``sense_amp:spec:ROW``). Rows whose part comes with a later part of the project name that part.
 
 .. list-table::
    :header-rows: 1
@@ -33,12 +33,12 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 3
      - A quarter of a 1 um tail is below the smallest model bin, so the planted copy crashes instead of failing on delay.
      - high
-     - The tail is four separate fingers of 0.42/0.15, two in each half of the slice. On the first layout a quarter tail (three fingers deleted) reached 716.4 ps at ss_hot, inside the 800 ps limit, and on the stacked rows 807.7 ps. The layout at the pitch is a mirror image and cannot drop an odd count of fingers, so the patch ``tests/faults/tail_long.patch`` draws the four fingers four times as long through the sizes file, and its copy simulates with no error. delay_ss catches it. The tail is not slowed to catch it.
-     - ``[[fault]]`` tail_long (fails ``spec:delay_ss``); ``tests/benches.test`` case tail-long-log (no ngspice error in the copy's log).
+     - The tail is four separate fingers of 0.42/0.15, two in each half of the slice. On the first layout a quarter tail (three fingers deleted) reached 716.4 ps at ss_hot, inside the 800 ps limit, and on the stacked rows 807.7 ps. The layout at the pitch is a mirror image and cannot drop an odd count of fingers, so the patch ``tests/faults/tail_long.patch`` draws the four fingers four times as long through the sizes file, and its copy simulates with no error. delay_ss fails without the fault on the first read after idle, so the entry is held against the pattern bench, where the copy leaves 29 to 32 of the 32 reads wrong or undecided at each corner. The tail is not slowed to catch it. The quarter tail is not planted yet (``release1:fault:tail_quarter``).
+     - ``[[fault]]`` tail_long (fails ``spec:pattern``); ``tests/benches.test`` case tail-long-log (no ngspice error in the copy's log).
    * - 4
      - Opening the equaliser's gate leaves a floating gate with no DC path, and ngspice stops on the operating point.
      - high
-     - The precharge stage (``sa_precharge``) is drawn. The patch ``tests/faults/equalise_open.patch`` opens the equaliser's channel at its ``blb`` terminal in the schematic and the layout and keeps its gate on ``pre_b``, so the copy simulates. Its RC-extracted stage leaves a full-swing pair 24.6 mV apart after the 1.5 ns window at ss_hot, and the row precharge_restore (10 mV) catches it. On the misread bench of the slice the fault lowers the least margin at ss_hot from 90.7 mV to 76.6 mV and raises the samples with a misread from 20 to 25 of 40, but misread_ss fails without the fault, so that row cannot show it (the read path document, section 5).
+     - The precharge stage (``sa_precharge``) is drawn. The patch ``tests/faults/equalise_open.patch`` opens the equaliser's channel at its ``blb`` terminal in the schematic and the layout and keeps its gate on ``pre_b``, so the copy simulates. Its RC-extracted stage leaves a full-swing pair 24.6 mV apart after the 1.5 ns window at ss_hot, and the row precharge_restore (10 mV) catches it. On the misread bench of the slice the fault lowers the least margin at ss_hot from 88.2 mV to 74.2 mV and raises the samples with a misread from 31 to 40 of 40, but misread_ss fails without the fault, so that row cannot show it (the read path document, section 6).
      - ``[[fault]]`` equalise_open_restore (fails ``spec:precharge_restore``); ``[[fault]]`` equalise_open (fails ``spec:misread_ss``), listed in ``signoff/pending`` while misread_ss is open.
    * - 5
      - One precharge stage per two-column slice leaves the unselected column at a written level, and a half-selected cell flips.
@@ -83,7 +83,7 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 10
      - C-only extraction signed off delay_tt at 290.3 ps and 294.9 ps, and RC extraction of the same layout gives 305.1 ps and 310.8 ps against 300 ps.
      - high
-     - Every cell is extracted with wire resistance (``parasitics = "rc"`` in the locked limits). delay_tt was open at 310.8 ps on the first layout, at 346.3 ps on the stacked rows and is open at 389.4 ps at the slice pitch, whose ``q`` and ``qb`` wiring the amplifier layout document gives. Shorting the wire resistors of the layout at the pitch lowers it to 361.4 ps.
+     - Every cell is extracted with wire resistance (``parasitics = "rc"`` in the locked limits). delay_tt was open at 310.8 ps on the first layout, at 346.3 ps on the stacked rows and is open at the slice pitch, at 389.4 ps on a read after a read and 463.9 ps on the first read after idle, whose ``q`` and ``qb`` wiring the amplifier layout document gives. Shorting the wire resistors of the layout at the pitch lowers the read after a read to 361.4 ps.
      - ``sense_amp:spec:delay_tt`` on the RC netlists of ``signoff run``.
    * - 11
      - The tracks of the first layout are not mirrored. ``x1`` carries 38% more capacitance than ``x2`` (about +23 mV of offset) and the ``q`` and ``qb`` couplings cancel it by chance (about -22 mV).
@@ -145,6 +145,16 @@ The table below holds the nine findings of the first design review of the plan, 
      - high
      - Every layout or size change is shown by 200 samples on a new seed, with sigma at most 11.0 mV so that the 95% upper bound stays at or under 12 mV. The stacked rows gave 16.04 mV on seed 20261226 and the layout at the pitch gives 15.37 mV on seed 20261227, a miss that ``sense_amp:spec:offset_sigma`` carries in ``signoff/pending``.
      - The 200-sample draws in section 3 of the topology choice and in section 5 of the amplifier layout document.
+   * - S1
+     - Held data read after an opposite write to its column misreads at ff_cold, since ``x1`` and ``x2`` are not reset.
+     - high
+     - Open. The misread schedule holds the case.
+     - ``sense_amp:spec:misread_ff``; case misread-deck-held-data.
+   * - S2
+     - The first read after idle takes 832.1 ps at ss_hot, since ``x1``, ``x2`` and the tail start near the supply.
+     - medium
+     - Open. The sense bench times that read.
+     - ``sense_amp:spec:delay_ss``; case sense-idle.
 
 2. Bench mutants
 ================

@@ -169,96 +169,132 @@ Summed over the pieces of each net in ``signoff extract signoff/sense_amp.toml s
 
 The misread bench measures each column line with everything off (``drawn_ff``): on the RC netlist at ss_hot 13.12, 13.78, 14.23 and 13.05 fF on ``bl0``, ``blb0``, ``bl1`` and ``blb1``, with the devices' junctions in. The bench capacitor takes the rest of 100 fF.
 
-5. Misread bench (benches/misread.sp)
+5. Read and write sequence
+==========================
+
+The slice is verified with the sequence below, which a user of the read path must keep. Every phase is a bench parameter of ``benches/misread.sp`` and ``benches/pattern.sp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Length
+     - pre_b
+     - SAE
+     - Column select
+   * - precharge before a write
+     - 0.3 ns (misread), 1.5 ns (pattern)
+     - low
+     - high, held from the last read
+     - the write column
+   * - write through the mux, word line on
+     - 0.8 ns (misread), 1.5 ns (pattern)
+     - high
+     - high
+     - the write column
+   * - precharge and equalise before a read
+     - 1.5 ns
+     - low
+     - falls as ``pre_b`` falls
+     - the read column
+   * - development
+     - 0.5 ns
+     - high
+     - low
+     - the read column
+   * - read
+     - 1 ns from the start of the SAE edge
+     - high
+     - high
+     - the read column
+
+SAE must stay high from a read through any following write and fall with ``pre_b`` at the start of the next read's precharge. A write with SAE low leaves ``x1`` and ``x2`` apart, and the next read of the opposite data misreads. The precharge before a read therefore never overlaps the SAE-high phase, while the precharge before a write and the write itself do. The least SAE-low time before a read is 2.0 ns, the read's precharge and its development, and the slice is verified with no less.
+
+The 1.5 ns SAE-low phase of the amplifier benches (sense, offset, kickback and standby) is for the amplifier alone, with its inputs held by sources. On the slice at ss_hot that phase is too short. Every read of the opposite of the last decision misreads, and the first read takes 839 ps.
+
+The table below gives the nominal RC-extracted slice on the misread schedule of section 6, at ss_hot, ff_cold and tt 1.8 V, from ``signoff sim`` with ``--samples 0``. The first row runs ``benches/misread.sp`` itself, and the others copies of it with only the SAE source moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SAE sequence
+     - Misreads of 12, ss_hot
+     - Misreads of 12, ff_cold
+     - Misreads of 12, tt
+   * - high through the write, falls with ``pre_b`` (the rule)
+     - 0
+     - 5
+     - 0
+   * - falls 1 ns after it rises, low through the write
+     - 5
+     - 4
+     - 4
+   * - high through the write, falls 0.5 ns into the precharge (1.5 ns low)
+     - 6
+     - not run
+     - not run
+
+Even with the rule, the read of data that the amplifier held through a write of the opposite data to the same column misreads at ff_cold (section 6). The rule does not remove that case, which stays open in ``sense_amp:spec:misread_ff``.
+
+6. Misread bench (benches/misread.sp)
 =====================================
 
-``benches/misread.sp`` is written by ``benches/misread_deck.tcl`` from a schedule of eight pairs of a write and a read. Each pair precharges for 0.3 ns with the write column selected, writes full-swing data through the mux from a bench driver on the muxed pair for 0.8 ns (one word line on), precharges and equalises for 1.5 ns with the read column selected, develops exactly 100 mV of the opposite data on the array side of that column, and fires SAE 0.5 ns after the precharge ends. At ss_hot the write leaves the written column line at 0.08 V to 0.17 V and the muxed pair at the rails. A bench current source of 50 uA develops the differential and stops as the pair reaches 100 mV, so the differential is the same at every corner and sample (``dvin_mv``, 100.1 to 100.2 mV at ss_hot and ff_cold, held by the row cond_misread_dvin). Pairs 0 to 3 read the column just written, in both polarities on both columns; pairs 4 to 7 read the other column right after the write (R1), so the muxed pair is restored only through the newly selected column. ``sel`` changes only at the start of a precharge.
+``benches/misread.sp`` is written by ``benches/misread_deck.tcl`` from a schedule of twelve pairs of a write and a read, in the sequence of section 5. Each pair precharges for 0.3 ns with the write column selected, writes full-swing data through the mux from a bench driver on the muxed pair for 0.8 ns (one word line on), precharges and equalises for 1.5 ns with the read column selected, develops exactly 100 mV of the opposite data on the array side of that column, and fires SAE 0.5 ns after the precharge ends. At ss_hot the write leaves the written column line at 0.08 V to 0.17 V and the muxed pair at the rails. A bench current source of 50 uA develops the differential and stops as the pair reaches 100 mV, so the differential is the same at every corner and sample (``dvin_mv``, 100.1 to 100.2 mV at ss_hot and ff_cold, held by the row cond_misread_dvin). ``sel`` changes only at the start of a precharge.
 
-SAE also isolates the amplifier's inputs. It stays high from a read through the next write and falls with ``pre_b`` at the start of the next read's precharge, so the amplifier has 2.0 ns to reset. A read is right when ``dout`` - ``doutb`` has the right sign and at least half the supply 1 ns (``tsae``) after SAE starts to rise; an undecided read counts as a misread. The bench prints ``misreads``, ``margin_mv`` (the least differential at the amplifier, ``mbl`` - ``mblb`` with the sign of the data, as SAE starts to rise), each read's margin and ``dvin_mv``, and each line's drawn capacitance and its total (``cbl_ff``, held at 100 fF by the row cond_misread_bitline).
+The pairs cover the reads that an array makes after a write, in both polarities on both columns:
 
-Its tests (``tests/benches.test``, misread cases) run it on the schematic slice and on stand-ins written by ``tests/cases/column_cases.tcl``: crossed outputs misread all eight reads with the margin kept; a crossed mux gives a margin of about -99 mV and eight misreads; 2 pF on each output leaves every read undecided; 20 fF added on ``bl0`` shows in its drawn capacitance within 0.1 fF; a missing netlist gives no count. On the schematic at tt the margin is 98.7 mV against the 100 mV developed.
+- Pairs 0 to 7 read the column just written, two pairs for each polarity and column. The first of each two reads the opposite of the amplifier's last decision. The second writes the opposite of the decision that the amplifier holds through the write and reads that decision again, as a read of one cell, a write of another cell of the same column and a read of the first cell do.
+- Pairs 8 to 11 read the other column right after the write (R1), so the muxed pair is restored only through the newly selected column.
+
+A read is right when ``dout`` - ``doutb`` has the right sign and at least half the supply 1 ns (``tsae``) after SAE starts to rise; an undecided read counts as a misread. The bench prints ``misreads``, ``margin_mv`` (the least differential at the amplifier, ``mbl`` - ``mblb`` with the sign of the data, as SAE starts to rise), each read's margin and ``dvin_mv``, and each line's drawn capacitance and its total (``cbl_ff``, held at 100 fF by the row cond_misread_bitline).
+
+Its tests (``tests/benches.test``, misread cases) hold the committed deck to its generator's output and the schedule to the held-data pairs in both polarities on both columns, and run the bench on the schematic slice and on stand-ins written by ``tests/cases/column_cases.tcl``: crossed outputs misread every read with the margin kept; a crossed mux gives a margin of about -99 mV and misreads every read; 2 pF on each output leaves every read undecided; 20 fF added on ``bl0`` shows in its drawn capacitance within 0.1 fF; a missing netlist gives no count. On the schematic slice every read is right at tt, ss_hot and ff_cold, with a least margin of 97.4 mV at tt (``signoff sim signoff/sense_amp.toml misread --corner C --at vdd=1.5 --schematic --samples 0``).
+
+``benches/misread_deck.tcl -reads OUT`` writes the same schedule with the write driver off and no word line on, so that each read follows only the reads before it: after a read of each polarity, after a read of the same data, and after a change of column. That deck is a study and is not committed.
 
 Run time
 --------
 
-One run of the RC-extracted slice takes 8.5 s at ss_hot and 9.2 s at ff_cold on one thread (``signoff sim signoff/sense_amp.toml misread --corner ss_hot --samples 0``). With the default sparse solver the transient took 13 s, most of it in matrix factoring, and KLU (``.option klu`` in the deck) gives the same figures in 4.9 s of analysis. The rows run 40 samples at ss_hot and at ff_cold, and the stretch row misread_low_vdd 40 samples at each of two supplies at both corners. In the clean-clone CI of commit 3956937 on 2 cores the spec group, with these 240 runs of the slice, took 1020 s. The stretch row misses in 129 of its 160 runs, 8 misreads in the worst, since the latch does not decide within 1 ns at 1.2 V.
+One run of the RC-extracted slice takes 11.3 s at ff_cold on one thread (``signoff sim signoff/sense_amp.toml misread --corner ff_cold --samples 0``). KLU (``.option klu`` in the deck) factors the slice about three times faster than the default sparse solver, with the same figures. The rows run 40 samples at ss_hot and at ff_cold, and the stretch row misread_low_vdd 40 samples at each of two supplies at both corners.
 
 Figures on RC extraction
 ------------------------
 
-From ``signoff sim signoff/sense_amp.toml misread --corner C --samples 40 --at vdd=1.5`` on the CI seeds, which ``signoff run`` on the same commit repeats (misread_ss 4 in sample 8, 20 of 40 outside; misread_ff 0 in every sample), and a draw of 200 samples on a new seed (``--samples 200 --seed 20261228``):
+The table below is from ``signoff run signoff/sense_amp.toml`` on the CI seeds, and from ``signoff sim signoff/sense_amp.toml BENCH --corner C --samples 200 --seed S`` for the 200-sample draws.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner and run
      - Samples with a misread
      - Misreads in the worst sample
      - Least margin_mv
-   * - ss_hot, 1.5 V
-     - 20 of 40 (1 to 4 reads each)
-     - 4 of 8 (sample 8)
-     - 90.7
-   * - ff_cold, 1.5 V
-     - 0 of 40
+   * - ss_hot, 1.5 V, CI seeds
+     - 31 of 40 (1 to 6 reads each)
+     - 6 of 12 (sample 8)
+     - 88.2
+   * - ss_hot, 1.5 V, 200 samples on seed 20261229
+     - 149 of 200 (1 to 6 reads each)
+     - 6 of 12
+     - 88.1
+   * - ff_cold, 1.5 V, CI seeds
+     - 40 of 40 (2 to 5 reads each)
+     - 5 of 12 (sample 26)
+     - 91.7
+   * - ff_cold, 1.5 V, reads only (``-reads``), 200 samples on seed 20261226
+     - 0 of 200
      - 0
-     - 94.3
-   * - ss_hot, 1.5 V, 200 samples on seed 20261228
-     - 84 of 200 (1 to 4 reads each)
-     - 4 of 8
-     - 90.4
+     - 93.7
 
-misread_ff is met. misread_ss is not and stays open in ``signoff/pending``. Each failing sample misreads in one polarity only, and its reads there are late rather than wrong: sample 8 gives ``dout`` - ``doutb`` of +0.07 V and +0.11 V on the two cross reads where the right answer is +1.5 V. The sample's offset (sigma 16.6 mV on the CI seeds, open in offset_sigma) takes part of the 90 mV that reaches the amplifier, and the RC-extracted latch, slowed by the wiring of ``q`` and ``qb`` (delay_ss 773.7 ps nominal), then regenerates past the 1 ns window at ss_hot. On the schematic slice every read of the nominal run at ss_hot resolves to within 10 mV of the rails.
+misread_ss and misread_ff are open in ``signoff/pending``. On the nominal slice the reads of held data misread at ff_cold (5 of 12 reads), at tt 1.5 V -40 °C (5 of 12) and at ss 1.5 V -40 °C (6 of 12), and not at ss_hot, from ``signoff sim signoff/sense_amp.toml misread --corner C --at vdd=1.5 --at temp=-40 --samples 0``.
 
-The SAE sequence was chosen on the nominal RC run at ss_hot, on an earlier form of the schedule (a precharge of 0.5 ns to 0.76 ns before the write, and the next pair starting 0.3 ns after SAE rises):
+Only ``q`` and ``qb`` are reset while SAE is low, and ``x1`` and ``x2`` are left to recharge through the latch NMOS. As SAE falls after a read, the pass devices join the input gates to the muxed pair, whose written line is still low, so that line's input device is cut off while the ``x`` pair recharges, and the other input device shares its ``x`` node with the tail. In the nominal run at ff_cold, read 1 starts with ``x1`` at 0.846 V and ``x2`` at 0.731 V, 115 mV towards the written data, and ends with ``dout`` - ``doutb`` at -0.44 V against +1.5 V for a right read. The 200 reads-only samples above all read right, so the misreads at ff_cold come from the write and not from the reads before it.
 
-.. list-table::
-   :header-rows: 1
+At ss_hot the failing samples misread in one polarity, where their reads are late rather than wrong. The sample's offset (sigma 16.6 mV on the CI seeds, open in offset_sigma) takes part of the 90 mV that reaches the amplifier, and the RC-extracted latch, slowed by the wiring of ``q`` and ``qb``, then regenerates past the 1 ns window. On the schematic slice every read of the nominal run at ss_hot resolves to within 10 mV of the rails.
 
-   * - SAE in the pair
-     - Nominal misreads at ss_hot
-     - What it showed
-   * - falls at the end of the precharge before the write, so the amplifier samples the write swing
-     - 4 of 8
-     - after a write, ``x1`` and ``x2`` start the read 87 mV apart (0.82 and 0.91 V), since the write swing on ``g2`` cut ``x2`` off from the tail during the reset
-   * - high through the write, falls 0.5 ns into the read precharge
-     - 5 of 8
-     - ``q`` reaches only 1.436 V against 1.502 V on ``qb`` in the 1.5 ns left to reset, and the latch repeats its last decision
-   * - high through the write, falls with ``pre_b`` (kept)
-     - 0 of 8
-     - 20 of 40 samples misread, above
+The fault equalise_open cannot be shown by misread_ss, which fails without the fault, so its entry is listed in ``signoff/pending``; the entry equalise_open_restore, on the same patch, is caught by precharge_restore.
 
-On a copy of the extracted netlist with the two reset devices of ``q`` and ``qb`` at 0.84 um instead of 0.42 um, 32 of 40 samples misread, so a stronger reset alone does not help. The architecture's latch precharges its internal nodes ``x1`` and ``x2`` as well as ``q`` and ``qb``; the drawn amplifier resets ``q`` and ``qb`` only, and its internal nodes keep part of the last decision.
-
-Two PMOS devices that precharge ``x1`` and ``x2`` while SAE is low (0.42/0.15, gates on SAE) were added to copies of the RC-extracted netlists of the last ``signoff run``, without wiring of their own, and the same CI samples were run again. The table below compares the copies with the drawn block.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Drawn block
-     - With x1 and x2 precharged
-   * - misread_ss, samples with a misread (worst)
-     - 20 of 40 (4)
-     - 5 of 40 (3)
-   * - delay_ss, both polarities (ps)
-     - 719.0, 773.7
-     - 765.2, 756.5
-   * - delay_tt, both polarities (ps)
-     - 380.7, 389.4
-     - 426.6, 422.0
-   * - energy_tt, both cycles (fJ)
-     - 110.0, 115.0
-     - 119.9, 121.5
-   * - offset_sigma, 40 CI samples (mV)
-     - 16.63
-     - 18.30
-
-The precharged internal nodes remove the hysteresis, so the two ss_hot delays come together, but they do not close misread_ss, and they cost three rows that are already open. The drawn latch was not changed.
-
-The fault equalise_open, run on the same 40 samples at ss_hot in a patched copy, gives 25 of 40 samples with a misread, 5 in the worst, and a least margin of 76.6 mV against 90.7 mV. Since misread_ss fails without the fault, the fault entry equalise_open that names it cannot show the fault and is listed in ``signoff/pending``; the entry equalise_open_restore, on the same patch, is caught by precharge_restore.
-
-6. Pattern bench (benches/pattern.sp)
+7. Pattern bench (benches/pattern.sp)
 =====================================
 
 ``benches/pattern.sp`` is written by ``benches/pattern_deck.tcl``. It writes four patterns (checkerboard, its inverse, all zeros and all ones) into the eight cells of the trimmed array and reads every cell back after each pattern, one cell at a time through the mux and the amplifier, with the real cell developing the read. A write precharges for 1.5 ns with its column selected and then drives the muxed pair for 1.5 ns with its word line on. A read precharges and equalises for 1.5 ns with SAE low, turns its word line on for 0.5 ns and fires SAE as the word line falls. The column lines are brought to 100 fF as in the misread bench (row cond_pattern_bitline), and SAE stays high through the writes. The bench prints ``errors`` (reads with the wrong sign or less than half the supply 1 ns after SAE) and ``margin_mv``, the least differential at the amplifier as SAE starts to rise, signed by the stored value.

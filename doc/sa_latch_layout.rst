@@ -248,12 +248,12 @@ The table below sets the first layout (commit e445f75), the stacked-row layout o
    * - delay_tt (ps, limit 300)
      - 305.1 / 310.8 *
      - 345.6 / 346.3 *
-     - 380.7 / 389.4 *
+     - 380.7 / 389.4 *, 463.9 * after idle
      - ``signoff run``
    * - delay_ss (ps, limit 800)
      - 526.7 / 542.1
      - 613.0 / 617.3
-     - 719.0 / 773.7
+     - 719.0 / 773.7, 832.1 * after idle
      - ``signoff run``
    * - energy_tt (fJ, limit 100)
      - 102.2 / 108.3 *
@@ -281,7 +281,7 @@ The table below sets the first layout (commit e445f75), the stacked-row layout o
      - none / none
      - ``signoff sim ... sense --corner ff_cold --at vdd=1.2``
 
-An asterisk marks a figure past its limit, and "none" a read whose output found no 50% crossing in its cycle. The first two columns come from the runs recorded at their commits. This layout's figures come from ``signoff run signoff/sense_amp.toml`` and the commands named, on the commit that brought it.
+An asterisk marks a figure past its limit, and "none" a read whose output found no 50% crossing in its cycle. Each delay pair is a read after a read of the opposite data, in both polarities. The sense bench also times the first read after idle, from the operating point, and only this layout's column gives that figure. The first two columns come from the runs recorded at their commits. This layout's figures come from ``signoff run signoff/sense_amp.toml`` and the commands named, on the commit that brought it.
 
 At the pitch the amplifier is 22% smaller in area than the stacked rows and still symmetric, but it is slower and uses more energy. The table below splits the wiring cost at tt. Each line zeroes one group of wiring capacitors, or shorts the wire resistors, in a copy of the RC-extracted netlist and reruns the sense deck that ``signoff sim`` wrote (ngspice on ``run.sp`` with the edited ``cells.spice``).
 
