@@ -143,7 +143,7 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 22
      - signoff renumbers devices, so a redrawn layout is a new draw of the seeded mismatch, and a met offset row can fail CI about one time in four.
      - high
-     - Every layout or size change is shown by 200 samples on a new seed, with sigma at most 11.0 mV so that the 95% upper bound stays at or under 12 mV. The stacked rows gave 16.04 mV on seed 20261226 and the layout at the pitch gives 15.37 mV on seed 20261227, a miss that ``sense_amp:spec:offset_sigma`` carries in ``signoff/pending``.
+     - Every layout or size change is shown by 200 samples on a new seed and lands only with sigma at most 10.0 mV, at which a fresh 40-sample draw of the CI seeds reads above 12 mV about one time in twenty-five. The stacked rows gave 16.04 mV on seed 20261226 and the layout at the pitch gives 15.37 mV on seed 20261227, a miss that ``sense_amp:spec:offset_sigma`` carries in ``signoff/pending``.
      - The 200-sample draws in section 3 of the topology choice and in section 5 of the amplifier layout document.
    * - S1
      - Held data read after an opposite write to its column misreads at ff_cold, since ``x1`` and ``x2`` are not reset.
