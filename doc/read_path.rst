@@ -172,7 +172,7 @@ The misread bench measures each column line with everything off (``drawn_ff``): 
 5. Read and write sequence
 ==========================
 
-The slice is verified with the sequence below, which a user of the read path must keep. Every phase is a bench parameter of ``benches/misread.sp`` and ``benches/pattern.sp``.
+The slice's misread and pattern benches run the sequence below, which a user of the read path must keep. Every phase is a bench parameter of ``benches/misread.sp`` and ``benches/pattern.sp``.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +208,7 @@ The slice is verified with the sequence below, which a user of the read path mus
      - high
      - the read column
 
-SAE must stay high from a read through any following write and fall with ``pre_b`` at the start of the next read's precharge. A write with SAE low leaves ``x1`` and ``x2`` apart, and the next read of the opposite data misreads. The precharge before a read therefore never overlaps the SAE-high phase, while the precharge before a write and the write itself do. The least SAE-low time before a read is 2.0 ns, the read's precharge and its development, and the slice is verified with no less.
+SAE must stay high from a read through any following write and fall with ``pre_b`` at the start of the next read's precharge. A write with SAE low leaves ``x1`` and ``x2`` apart, and the next read of the opposite data misreads. The precharge before a read therefore never overlaps the SAE-high phase, while the precharge before a write and the write itself do. The least SAE-low time before a read is 2.0 ns, the read's precharge and its development, and no bench of the slice runs less.
 
 The 1.5 ns SAE-low phase of the amplifier benches (sense, offset, kickback and standby) is for the amplifier alone, with its inputs held by sources. On the slice at ss_hot that phase is too short. Every read of the opposite of the last decision misreads, and the first read takes 839 ps.
 
