@@ -248,7 +248,7 @@ The pairs cover the reads that an array makes after a write, in both polarities 
 
 A read is right when ``dout`` - ``doutb`` has the right sign and at least half the supply 1 ns (``tsae``) after SAE starts to rise; an undecided read counts as a misread. The bench prints ``misreads``, ``margin_mv`` (the least differential at the amplifier, ``mbl`` - ``mblb`` with the sign of the data, as SAE starts to rise), each read's margin and ``dvin_mv``, and each line's drawn capacitance and its total (``cbl_ff``, held at 100 fF by the row cond_misread_bitline).
 
-Its tests (``tests/benches.test``, misread cases) hold the committed deck to its generator's output and the schedule to the held-data pairs in both polarities on both columns, and run the bench on the schematic slice and on stand-ins written by ``tests/cases/column_cases.tcl``: crossed outputs misread every read with the margin kept; a crossed mux gives a margin of about -99 mV and misreads every read; 2 pF on each output leaves every read undecided; 20 fF added on ``bl0`` shows in its drawn capacitance within 0.1 fF; a missing netlist gives no count. On the schematic slice every read is right at tt, ss_hot and ff_cold, with a least margin of 97.4 mV at tt (``signoff sim signoff/sense_amp.toml misread --corner C --at vdd=1.5 --schematic --samples 0``).
+Its tests (``tests/benches.test``, misread cases) hold the committed deck to its generator's output and the schedule to the held-data pairs in both polarities on both columns, and run the bench on the schematic slice and on stand-ins written by ``tests/cases/column_cases.tcl``: crossed outputs misread every read with the margin kept; a crossed mux gives a margin of about -99 mV and misreads every read; 2 pF on each output leaves every read undecided; 20 fF added on ``bl0`` shows in its drawn capacitance within 0.1 fF; a missing netlist gives no count. On the schematic slice at 1.5 V every read is right at tt, ss_hot and ff_cold, with a least margin of 97.4 mV at tt (``signoff sim signoff/sense_amp.toml misread --corner C --at vdd=1.5 --schematic --samples 0``).
 
 ``benches/misread_deck.tcl -reads OUT`` writes the same schedule with the write driver off and no word line on, so that each read follows only the reads before it: after a read of each polarity, after a read of the same data, and after a change of column. That deck is a study and is not committed.
 
@@ -286,7 +286,7 @@ The table below is from ``signoff run signoff/sense_amp.toml`` on the CI seeds, 
      - 0
      - 93.7
 
-misread_ss and misread_ff are open in ``signoff/pending``. On the nominal slice the reads of held data misread at ff_cold (5 of 12 reads), at tt 1.5 V -40 °C (5 of 12) and at ss 1.5 V -40 °C (6 of 12), and not at ss_hot, from ``signoff sim signoff/sense_amp.toml misread --corner C --at vdd=1.5 --at temp=-40 --samples 0``.
+misread_ss and misread_ff are open in ``signoff/pending``. The nominal slice misreads 5 of 12 reads at ff_cold and at tt 1.5 V -40 °C, and 6 of 12 at ss 1.5 V -40 °C. Each is a read of held data, a read right after one, or, at ss 1.5 V -40 °C, a read after a change of column that stays undecided. None misreads at ss_hot. The -40 °C crossings come from ``signoff sim signoff/sense_amp.toml misread --corner tt,ss_hot --at vdd=1.5 --at temp=-40 --samples 0``.
 
 Only ``q`` and ``qb`` are reset while SAE is low, and ``x1`` and ``x2`` are left to recharge through the latch NMOS. As SAE falls after a read, the pass devices join the input gates to the muxed pair, whose written line is still low, so that line's input device is cut off while the ``x`` pair recharges, and the other input device shares its ``x`` node with the tail. In the nominal run at ff_cold, read 1 starts with ``x1`` at 0.846 V and ``x2`` at 0.731 V, 115 mV towards the written data, and ends with ``dout`` - ``doutb`` at -0.44 V against +1.5 V for a right read. The 200 reads-only samples above all read right, so the misreads at ff_cold come from the write and not from the reads before it.
 
