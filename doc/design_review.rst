@@ -33,8 +33,8 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 3
      - A quarter of a 1 um tail is below the smallest model bin, so the planted copy crashes instead of failing on delay.
      - high
-     - The tail is four separate fingers of 0.42/0.15, two in each half of the slice. On the first layout a quarter tail (three fingers deleted) reached 716.4 ps at ss_hot, inside the 800 ps limit, and on the stacked rows 807.7 ps. The layout at the pitch is a mirror image and cannot drop an odd count of fingers, so the patch ``tests/faults/tail_long.patch`` draws the four fingers four times as long through the sizes file, and its copy simulates with no error. delay_ss fails without the fault on the first read after idle, so the entry is held against the pattern bench, where the copy leaves 29 to 32 of the 32 reads wrong or undecided at each corner. The tail is not slowed to catch it. The quarter tail is not planted yet (``release1:fault:tail_quarter``).
-     - ``[[fault]]`` tail_long (fails ``spec:pattern``); ``tests/benches.test`` case tail-long-log (no ngspice error in the copy's log).
+     - The tail is four separate fingers of 0.42/0.15, two in each half of the slice. On the first layout a quarter tail (three fingers deleted) reached 716.4 ps at ss_hot, inside the 800 ps limit, and on the stacked rows 807.7 ps. The patch ``tests/faults/tail_quarter.patch`` plants the quarter tail as worded: three of the four fingers are removed from the schematic and their diffusion from the layout, which breaks the mirror and stays clean in DRC and LVS. Its entry against delay_ss is listed, since delay_ss fails without it on the first read after idle and the RC-extracted copy finds no output edge within 1 ns at ss_hot; the entry beside it catches it on the pattern bench (1 error at ss_hot). Beside the quarter tail, ``tests/faults/tail_long.patch`` draws the four fingers four times as long through the sizes file and is held against the pattern bench too, where its copy leaves 29 to 32 of the 32 reads wrong or undecided at each corner. The tail is not slowed to catch either.
+     - ``[[fault]]`` tail_quarter (fails ``spec:delay_ss``, listed), tail_quarter_pattern and tail_long (fail ``spec:pattern``); ``tests/benches.test`` cases tail-quarter-log and tail-long-log (no ngspice error in the copy's log).
    * - 4
      - Opening the equaliser's gate leaves a floating gate with no DC path, and ngspice stops on the operating point.
      - high
@@ -63,7 +63,7 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 9
      - The CI budget for faults was too low.
      - medium
-     - The budget plans 15 minutes for faults and 48 minutes in all. The block has six fault entries, each a rebuilt and extracted copy. On 2 cores the clean-clone CI of commit 3956937 took 23 min 47 s in all, with 243 s in the faults group and 1020 s in the spec group, where the misread rows and their stretch row run 240 samples of the slice.
+     - The budget plans 15 minutes for faults and 48 minutes in all. The block has eight fault entries, each a rebuilt and extracted copy. On 2 cores the clean-clone CI of commit e34c84b took 35 min 17 s in all, with 369 s in the faults group (six entries) and 1509 s in the spec group, where the misread rows and their stretch row run 240 samples of the twelve-read slice bench.
      - The CI run's own time, read from its log.
    * - R1
      - If no column is selected during precharge, the muxed pair is cut off from both precharge stages and keeps the last write data. When a column is then selected, charge sharing leaves about 85 mV of old data against the developed 100 mV.

@@ -370,7 +370,7 @@ Two more cases must stop the layout with a message: ``narrow`` sets pass fingers
 7. Faults
 =========
 
-The four planted faults of the amplifier are patches under ``tests/faults/`` on the layout script, the library of turned strips and the sizes file, and ``signoff run`` applies each to a copy. ``latch_short`` bridges the ``q`` and ``qb`` tracks below the latch and ``input_length`` draws one input finger 0.01 um long, both in the layout only, and LVS fails on each. ``tail_long`` draws the four tail fingers four times as long (0.6 um) through the sizes file, in the schematic and the layout alike, and delay_ss (800 ps) catches it. The mirror image allows no odd count of tail fingers, so the earlier fault that removed three of four could not be redrawn, and a copy with two of the four removed lost its SAE contact in the layout and failed LVS, so it was not kept as a fault. ``wide_slice`` is caught by the row width_sa_latch. ``signoff run`` reports the four faults caught (faults 4 of 4 passed).
+The planted faults of the amplifier are patches under ``tests/faults/`` on the schematic, the layout script, the library of turned strips and the sizes file, and ``signoff run`` applies each to a copy. ``latch_short`` bridges the ``q`` and ``qb`` tracks below the latch and ``input_length`` draws one input finger 0.01 um long, both in the layout only, and LVS fails on each. ``tail_quarter`` removes three of the four tail fingers from the schematic and erases their diffusion from the layout, breaking the mirror, and stays clean in DRC and LVS. delay_ss cannot catch it while that row fails without it on the first read after idle, so its entry is listed, and the entry ``tail_quarter_pattern`` catches it on the pattern bench. ``tail_long`` draws the four tail fingers four times as long (0.6 um) through the sizes file, in the schematic and the layout alike, and the pattern bench catches it. ``wide_slice`` is caught by the row width_sa_latch.
 
 8. Not run
 ==========

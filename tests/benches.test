@@ -330,4 +330,22 @@ test tail-long-log "the tail_long copy simulates with no ngspice error" -body {
     list [llength $logs] $errors [expr {$low > 0}]
 } -result {1 0 1}
 
+# A quarter tail must slow the ss read on the schematic, never crash it
+test tail-quarter-log "the tail_quarter copy simulates with no ngspice error" -body {
+    set copy [faulty_copy tail_quarter {netlist}]
+    set text [exec_in $copy simulate sense ss_hot tail_quarter --schematic]
+    set logs [glob -nocomplain $copy/build/tests/tail_quarter/spec/sense/*/run.log]
+    set errors 0
+    foreach log $logs {
+        set channel [open $log]
+        incr errors [regexp -all -line {^Error|error:} [read $channel]]
+        close $channel
+    }
+    set channel [open $copy/build/netlist/sa_latch.spice]
+    set tails [regexp -all -line {^XMT[0-9]+ tail sae vss vss } [read $channel]]
+    close $channel
+    lassign [figure $text sense delay_ps] low high
+    list [llength $logs] $errors $tails [expr {$low > 0}]
+} -result {1 0 1 1}
+
 cleanupTests
