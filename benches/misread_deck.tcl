@@ -39,15 +39,25 @@ foreach argument $argv {
 # do in an array.  Pairs 8 to 11 read the other column right after the
 # write, so the muxed pair is restored only through the newly selected
 # column.
+#
+# A pair whose written column is "-" is a read alone, back to back with
+# the read before it: no write phase, its precharge starts tsae after
+# the last SAE rose, and it develops blb low where the second field is
+# 1, as the read of a write pair does.  Each such read, on the column of
+# the read before it, develops the opposite of that read's data.
 set pairs {
     {0 1 0}
     {0 1 0}
     {0 0 0}
     {0 0 0}
+    {- 1 0}
+    {- 0 0}
     {1 1 1}
     {1 1 1}
     {1 0 1}
     {1 0 1}
+    {- 1 1}
+    {- 0 1}
     {0 1 1}
     {1 0 0}
     {0 0 1}
@@ -67,16 +77,38 @@ set pairs {
 # through the next write and falls with pre_b at the start of the next
 # read's precharge.  The amplifier then never sees the write swing on
 # the muxed pair except while the precharge restores it, and it has
-# tpre + tdev to reset.  The output is judged tsae after SAE rises.
-set start(prew)  0
-set start(write) {tprew}
-set start(pre)   {tprew+twrite}
-set start(dev)   {tprew+twrite+tpre}
-set start(sae)   {tprew+twrite+tpre+tdev}
+# tpre + tdev to reset.  The output is judged tsae after SAE rises.  A
+# read alone takes tread, and its precharge starts tsae - thold into it.
+set start(write,prew)  0
+set start(write,write) {tprew}
+set start(write,pre)   {tprew+twrite}
+set start(write,dev)   {tprew+twrite+tpre}
+set start(write,sae)   {tprew+twrite+tpre+tdev}
+set start(read,pre)    {tsae-thold}
+set start(read,dev)    {tsae-thold+tpre}
+set start(read,sae)    {tsae-thold+tpre+tdev}
+
+# Start of each pair, and the time of a phase within it
+set begins {}
+set written_pairs 0
+set read_pairs 0
+foreach entry $pairs {
+    lappend begins "tstart+$written_pairs*tpair+$read_pairs*tread"
+    if {[lindex $entry 0] eq "-"} {
+        incr read_pairs
+    } else {
+        incr written_pairs
+    }
+}
+
+proc kind {pair} {
+    global pairs
+    expr {[lindex $pairs $pair 0] eq "-" ? "read" : "write"}
+}
 
 proc at {pair phase {offset {}}} {
-    global start
-    set text "tstart+$pair*tpair+$start($phase)"
+    global start begins
+    set text "[lindex $begins $pair]+$start([kind $pair],$phase)"
     if {[string index $offset 0] eq "-"} {
         append text $offset
     } elseif {$offset ne ""} {
@@ -121,27 +153,33 @@ proc select {pair phase column} {
 
 set checks {}
 set pair 0
+set written_pairs 0
 foreach entry $pairs {
     lassign $entry written bl_low read
-    set row [expr {$pair % 4}]
 
-    # Precharge before the write
-    lappend pre_b [list [at $pair prew] 0]
-    if {$writes} {
-        select $pair prew $written
-    } else {
-        select $pair prew $read
-    }
-    # Data set up in the middle of that precharge, with the driver off
-    lappend levels(dat)  [list [at $pair prew {tprew/2}] [expr {$bl_low ? 0 : $vdd}]]
-    lappend levels(datb) [list [at $pair prew {tprew/2}] [expr {$bl_low ? $vdd : 0}]]
-    # Write through the mux, word line inside the driver's window
-    lappend pre_b [list [at $pair write] $vdd]
-    if {$writes} {
-        lappend write [list [at $pair write] 1]
-        lappend levels(wl$row) [list [at $pair write {twl}] $vdd]
-        lappend levels(wl$row) [list [at $pair pre {-twl-tedge}] 0]
-        lappend write [list [at $pair pre {-tedge}] 0]
+    if {$written ne "-"} {
+        set row [expr {$written_pairs % 4}]
+        incr written_pairs
+
+        # Precharge before the write
+        lappend pre_b [list [at $pair prew] 0]
+        if {$writes} {
+            select $pair prew $written
+        } else {
+            select $pair prew $read
+        }
+        # Data set up in the middle of that precharge, with the driver off
+        lappend levels(dat)  [list [at $pair prew {tprew/2}] [expr {$bl_low ? 0 : $vdd}]]
+        lappend levels(datb) [list [at $pair prew {tprew/2}] [expr {$bl_low ? $vdd : 0}]]
+
+        # Write through the mux, word line inside the driver's window
+        lappend pre_b [list [at $pair write] $vdd]
+        if {$writes} {
+            lappend write [list [at $pair write] 1]
+            lappend levels(wl$row) [list [at $pair write {twl}] $vdd]
+            lappend levels(wl$row) [list [at $pair pre {-twl-tedge}] 0]
+            lappend write [list [at $pair pre {-tedge}] 0]
+        }
     }
 
     # Precharge and equalise for tpre, the read column selected; SAE of
@@ -182,13 +220,15 @@ proc relative {from to} {
 }
 set conditions [relative [file dirname $output] [file join $here .. spec sense_amp.spec]]
 
+set alone [llength [lsearch -all -index 0 $pairs -]]
+set paired [expr {$count - $alone}]
 if {$writes} {
     set title "Misread testbench of the two-column read-path slice"
-    set schedule "$count pairs of a write and a read"
+    set schedule "$paired pairs of a write and a read, and $alone reads right after a read"
     set write_text "writes full-swing data through the mux,"
 } else {
     set title "Misread study of the slice, reads only"
-    set schedule "$count reads with the write driver off"
+    set schedule "$count reads with the write driver off, $alone of them right after a read"
     set write_text "which is the read column here, drives nothing,"
 }
 
@@ -206,7 +246,9 @@ puts $out "* -------------------------------------------------------------------
 * column with a current source that stops at dvin, and fires SAE.  SAE
 * stays high through the next write and falls with pre_b at the start
 * of the next read's precharge; each output is judged tsae after SAE
-* rises, where half the supply decides a read.  The
+* rises, where half the supply decides a read.  A read right after a
+* read has no write phase, so its precharge starts tsae after the last
+* SAE rose.  The
 * column lines are brought to cbl each on the array side, with the
 * slice's own lines counted in; no capacitor is placed on mbl or mblb.
 
@@ -224,6 +266,7 @@ puts $out "* -------------------------------------------------------------------
 .param twrite=0.8n
 .param tdev=0.5n
 .param tpair={tprew+twrite+tpre+tdev+thold}
+.param tread={tsae+tpre+tdev}
 .param twl=0.1n
 .param tstart=0.2n
 .param idev=50u
@@ -255,6 +298,7 @@ foreach name {sel0 sel1 sel_b0 sel_b1 dat datb wl0 wl1 wl2 wl3 en_bl0 en_blb0 en
 puts $out "
 * Pair timing read back by the control block, one volt a second
 vtpair t_pair 0 {tpair}
+vtread t_read 0 {tread}
 vtprew t_prew 0 {tprew}
 vtsae t_sae 0 {tsae}
 vthold t_hold 0 {thold}
@@ -270,6 +314,7 @@ puts $out "
 tran 20p \$tstop
 let vs = v(vamp)\[0\]
 let tpair = v(t_pair)\[0\]
+let tread = v(t_read)\[0\]
 let tprew = v(t_prew)\[0\]
 let tsae = v(t_sae)\[0\]
 let thold = v(t_hold)\[0\]
@@ -283,14 +328,22 @@ let margin = 1e6
 # Per read: the outputs tsae after SAE rises, and the differential at
 # the amplifier and on the read column's array side as SAE starts to
 # rise.  sign is +1 where dout must win (blb developed low).
+set written_pairs 0
+set read_pairs 0
 foreach check $checks {
     lassign $check pair written read bl_low
     set sign [expr {$bl_low ? 1 : -1}]
-    set next [expr {$pair + 1}]
-    puts $out "* Read $pair: column $read after a write of column $written"
+    if {$written eq "-"} {
+        incr read_pairs
+        puts $out "* Read $pair: column $read right after a read of it"
+    } else {
+        incr written_pairs
+        puts $out "* Read $pair: column $read after a write of column $written"
+    }
+    set rise "tstart + $written_pairs * tpair + $read_pairs * tread - thold"
     puts $out "let col_diff = v(bl$read) - v(blb$read)"
-    puts $out "let t_out = tstart + $next * tpair - thold + tsae - 20p"
-    puts $out "let t_sae = tstart + $next * tpair - thold"
+    puts $out "let t_out = $rise + tsae - 20p"
+    puts $out "let t_sae = $rise"
     puts $out "meas tran out_$pair find out_diff at=\$&t_out"
     puts $out "meas tran amp_$pair find amp_diff at=\$&t_sae"
     puts $out "meas tran col_$pair find col_diff at=\$&t_sae"

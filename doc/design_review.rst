@@ -33,13 +33,13 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 3
      - A quarter of a 1 um tail is below the smallest model bin, so the planted copy crashes instead of failing on delay.
      - high
-     - The tail is four separate fingers of 0.42/0.15, two in each half of the slice. On the first layout a quarter tail (three fingers deleted) reached 716.4 ps at ss_hot, inside the 800 ps limit, and on the stacked rows 807.7 ps. The patch ``tests/faults/tail_quarter.patch`` plants the quarter tail as worded: three of the four fingers are removed from the schematic and their diffusion from the layout, which breaks the mirror and stays clean in DRC and LVS. Its entry against delay_ss is listed, since delay_ss fails without it on the first read after idle and the RC-extracted copy finds no output edge within 1 ns at ss_hot; the entry beside it catches it on the pattern bench (1 error at ss_hot). Beside the quarter tail, ``tests/faults/tail_long.patch`` draws the four fingers four times as long through the sizes file and is held against the pattern bench too, where its copy leaves 29 to 32 of the 32 reads wrong or undecided at each corner. The tail is not slowed to catch either.
-     - ``[[fault]]`` tail_quarter (fails ``spec:delay_ss``, listed), tail_quarter_pattern and tail_long (fail ``spec:pattern``); ``tests/benches.test`` cases tail-quarter-log and tail-long-log (no ngspice error in the copy's log).
+     - The tail is four separate fingers, two in each half of the slice, now of 0.555/0.15. On the first layout a quarter tail (three fingers of 0.42 um deleted) reached 716.4 ps at ss_hot, inside the 800 ps limit, and on the stacked rows 807.7 ps. The patch ``tests/faults/tail_quarter.patch`` plants the quarter tail as worded: three of the four fingers are removed from the schematic and their diffusion from the layout, which breaks the mirror and stays clean in DRC and LVS. delay_ss catches it with 1009.9 ps at ss_hot on the first read after idle. ``tests/faults/tail_long.patch`` draws the four fingers four times as long through the sizes file, and delay_ss catches it with 914.0 ps. The pattern bench reads every cell right with the quarter tail. The tail is not slowed to catch either.
+     - ``[[fault]]`` tail_quarter and tail_long (fail ``spec:delay_ss``); ``tests/benches.test`` cases tail-quarter-log and tail-long-log (no ngspice error in the copy's log).
    * - 4
      - Opening the equaliser's gate leaves a floating gate with no DC path, and ngspice stops on the operating point.
      - high
-     - The precharge stage (``sa_precharge``) is drawn. The patch ``tests/faults/equalise_open.patch`` opens the equaliser's channel at its ``blb`` terminal in the schematic and the layout and keeps its gate on ``pre_b``, so the copy simulates. Its RC-extracted stage leaves a full-swing pair 24.6 mV apart after the 1.5 ns window at ss_hot, and the row precharge_restore (10 mV) catches it. On the misread bench of the slice the fault lowers the least margin at ss_hot from 88.2 mV to 74.2 mV and raises the samples with a misread from 31 to 40 of 40, but misread_ss fails without the fault, so that row cannot show it (the read path document, section 6).
-     - ``[[fault]]`` equalise_open_restore (fails ``spec:precharge_restore``); ``[[fault]]`` equalise_open (fails ``spec:misread_ss``), listed in ``signoff/pending`` while misread_ss is open.
+     - The precharge stage (``sa_precharge``) is drawn. The patch ``tests/faults/equalise_open.patch`` opens the equaliser's channel at its ``blb`` terminal in the schematic and the layout and keeps its gate on ``pre_b``, so the copy simulates. Its RC-extracted stage leaves a full-swing pair 24.6 mV apart after the 1.5 ns window at ss_hot, and the row precharge_restore (10 mV) catches it. On the misread bench of the slice the fault lowers the least margin at ss_hot from 92.1 mV to 80.8 mV, and every read of the 40 samples is still right, so misread_ss does not show it (the read path document, section 6).
+     - ``[[fault]]`` equalise_open_restore (fails ``spec:precharge_restore``); ``[[fault]]`` equalise_open (fails ``spec:misread_ss``), listed in ``signoff/pending``.
    * - 5
      - One precharge stage per two-column slice leaves the unselected column at a written level, and a half-selected cell flips.
      - high
@@ -83,7 +83,7 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 10
      - C-only extraction signed off delay_tt at 290.3 ps and 294.9 ps, and RC extraction of the same layout gives 305.1 ps and 310.8 ps against 300 ps.
      - high
-     - Every cell is extracted with wire resistance (``parasitics = "rc"`` in the locked limits). delay_tt was open at 310.8 ps on the first layout, at 346.3 ps on the stacked rows and is open at the slice pitch, at 389.4 ps on a read after a read and 463.9 ps on the first read after idle, whose ``q`` and ``qb`` wiring the amplifier layout document gives. Shorting the wire resistors of the layout at the pitch lowers the read after a read to 361.4 ps.
+     - Every cell is extracted with wire resistance (``parasitics = "rc"`` in the locked limits). delay_tt was open at 310.8 ps on the first layout, at 346.3 ps on the stacked rows and is open at the slice pitch, at 368.4 ps on a read after a read and 410.1 ps on the first read after idle, whose ``q`` and ``qb`` wiring the amplifier layout document gives. Before the reset of ``x1`` and ``x2``, shorting the wire resistors of the layout at the pitch lowered the read after a read from 389.4 ps to 361.4 ps.
      - ``sense_amp:spec:delay_tt`` on the RC netlists of ``signoff run``.
    * - 11
      - The tracks of the first layout are not mirrored. ``x1`` carries 38% more capacitance than ``x2`` (about +23 mV of offset) and the ``q`` and ``qb`` couplings cancel it by chance (about -22 mV).
@@ -143,17 +143,17 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 22
      - signoff renumbers devices, so a redrawn layout is a new draw of the seeded mismatch, and a met offset row can fail CI about one time in four.
      - high
-     - Every layout or size change is shown by 200 samples on a new seed and lands only with sigma at most 10.0 mV, at which a fresh 40-sample draw of the CI seeds reads above 12 mV about one time in twenty-five. The stacked rows gave 16.04 mV on seed 20261226 and the layout at the pitch gives 15.37 mV on seed 20261227, a miss that ``sense_amp:spec:offset_sigma`` carries in ``signoff/pending``.
+     - Every layout or size change is shown by 200 samples on a new seed and lands only with sigma at most 10.0 mV, at which a fresh 40-sample draw of the CI seeds reads above 12 mV about one time in twenty-five. The stacked rows gave 16.04 mV on seed 20261226 and the layout at the pitch 15.37 mV on seed 20261227. The redraw with ``x1`` and ``x2`` reset landed without the bound, since offset_sigma was not met, and gives 17.60 mV on seed 20261233 (20.34 mV on the CI seeds), a miss that ``sense_amp:spec:offset_sigma`` carries in ``signoff/pending``.
      - The 200-sample draws in section 3 of the topology choice and in section 5 of the amplifier layout document.
    * - S1
      - Held data read after an opposite write to its column misreads at ff_cold, since ``x1`` and ``x2`` are not reset.
      - high
-     - Open. The misread schedule holds the case.
-     - ``sense_amp:spec:misread_ff``; case misread-deck-held-data.
+     - Fixed. MX1 and MX2 reset ``x1`` and ``x2`` while SAE is low. No read misreads in the 40 CI samples at ss_hot and ff_cold, nor in 200 samples at ff_cold on seed 20261234.
+     - ``sense_amp:spec:misread_ff``; cases misread-deck-held-data and misread-deck-back-to-back.
    * - S2
      - The first read after idle takes 832.1 ps at ss_hot, since ``x1``, ``x2`` and the tail start near the supply.
      - medium
-     - Open. The sense bench times that read.
+     - Fixed with the latch NMOS 0.3 um long, the output PMOS 2.0 um wide and tail fingers of 0.555 um: 752.0 ps at ss_hot, and 772.5 ps on the nominal slice.
      - ``sense_amp:spec:delay_ss``; case sense-idle.
 
 2. Bench mutants

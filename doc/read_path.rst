@@ -131,7 +131,7 @@ Each cell has its own rails, so the slice joins the supplies:
 
 Two versions of this routing were dropped. With the axis line alone, ``blb0`` and ``bl1`` carried 2.4 fF more to vdd than ``bl0`` and ``blb1``, and the edge lines give each column line one vdd line beside it. With the metal3 lines running on up to the precharge rail, the one on the right crossed the mux's spare track, which carries ``bl1`` in the swap, and ``blb0`` and ``bl1`` differed by 0.110 fF in their coupling to vdd.
 
-The GDS box is 3.47 x 57.955 um (201.1 um\ :sup:`2`); the amplifier's ring sides and the edge vdd lines are shared with the neighbouring slices. ``signoff run --only drc,lvs,pex`` passes for the slice, and ``make views`` renders it.
+The GDS box is 3.47 x 61.99 um (215.1 um\ :sup:`2`); the amplifier's ring sides and the edge vdd lines are shared with the neighbouring slices. ``signoff run --only drc,lvs,pex`` passes for the slice, and ``make views`` renders it.
 
 .. figure:: sa_column.png
    :width: 120px
@@ -150,10 +150,10 @@ Summed over the pieces of each net in ``signoff extract signoff/sense_amp.toml s
      - Capacitance (fF)
      - Note
    * - xl_q / xl_qb
-     - 5.867 / 5.869
+     - 6.400 / 6.404
      - as in the amplifier alone
    * - xl_x1 / xl_x2, xl_g1 / xl_g2
-     - 3.624 / 3.592, 3.870 / 3.840
+     - 5.244 / 5.222, 3.870 / 3.840
      - as in the amplifier alone
    * - mbl / mblb
      - 2.321 / 2.348
@@ -208,54 +208,49 @@ The slice's misread and pattern benches run the sequence below, which a user of 
      - high
      - the read column
 
-SAE must stay high from a read through any following write and fall with ``pre_b`` at the start of the next read's precharge. A write with SAE low leaves ``x1`` and ``x2`` apart, and the next read of the opposite data misreads. The precharge before a read therefore never overlaps the SAE-high phase, while the precharge before a write and the write itself do. The least SAE-low time before a read is 2.0 ns, the read's precharge and its development, and no bench of the slice runs less.
+SAE must stay high from a read through any following write and fall with ``pre_b`` at the start of the next read's precharge, or, for a read right after a read, 1 ns after it rose, as the next read's precharge starts. The precharge before a read therefore never overlaps the SAE-high phase, while the precharge before a write and the write itself do. The least SAE-low time before a read is 2.0 ns, the read's precharge and its development, and no bench of the slice runs less. The 1.5 ns SAE-low phase of the amplifier benches (sense, offset, kickback and standby) is for the amplifier alone, with its inputs held by sources.
 
-The 1.5 ns SAE-low phase of the amplifier benches (sense, offset, kickback and standby) is for the amplifier alone, with its inputs held by sources. On the slice at ss_hot that phase is too short. Every read of the opposite of the last decision misreads, and the first read takes 839 ps.
-
-The table below gives the nominal RC-extracted slice on the misread schedule of section 6, at ss_hot, ff_cold and tt 1.8 V, from ``signoff sim`` with ``--samples 0``. The first row runs ``benches/misread.sp`` itself, and the others copies of it with only the SAE source moved.
+The amplifier resets ``q``, ``qb``, ``x1`` and ``x2`` to the supply while SAE is low, so a read does not depend on what the amplifier saw through the last write. The table below gives the nominal RC-extracted slice on the misread schedule of section 6 at ss_hot and ff_cold, from ``signoff sim`` with ``--samples 0``. The first row runs ``benches/misread.sp`` itself, and the others run copies of the signoff run's deck with only the SAE source moved (ngspice on ``run.sp``).
 
 .. list-table::
    :header-rows: 1
 
    * - SAE sequence
-     - Misreads of 12, ss_hot
-     - Misreads of 12, ff_cold
-     - Misreads of 12, tt
+     - Misreads of 16, ss_hot
+     - Misreads of 16, ff_cold
    * - high through the write, falls with ``pre_b`` (the rule)
      - 0
-     - 5
      - 0
    * - falls 1 ns after it rises, low through the write
-     - 5
-     - 4
-     - 4
+     - 0
+     - 0
    * - high through the write, falls 0.5 ns into the precharge (1.5 ns low)
-     - 6
-     - not run
-     - not run
+     - 0
+     - 0
 
-Even with the rule, the read of data that the amplifier held through a write of the opposite data to the same column misreads at ff_cold (section 6). The rule does not remove that case, which stays open in ``sense_amp:spec:misread_ff``.
+The nominal slice reads right in every sequence, with a least margin over the three of 92.6 mV at ss_hot and 95.3 mV at ff_cold. The rule stays the sequence of the benches, whose Monte Carlo rows are run on it.
 
 6. Misread bench (benches/misread.sp)
 =====================================
 
-``benches/misread.sp`` is written by ``benches/misread_deck.tcl`` from a schedule of twelve pairs of a write and a read, in the sequence of section 5. Each pair precharges for 0.3 ns with the write column selected, writes full-swing data through the mux from a bench driver on the muxed pair for 0.8 ns (one word line on), precharges and equalises for 1.5 ns with the read column selected, develops exactly 100 mV of the opposite data on the array side of that column, and fires SAE 0.5 ns after the precharge ends. At ss_hot the write leaves the written column line at 0.08 V to 0.17 V and the muxed pair at the rails. A bench current source of 50 uA develops the differential and stops as the pair reaches 100 mV, so the differential is the same at every corner and sample (``dvin_mv``, 100.1 to 100.2 mV at ss_hot and ff_cold, held by the row cond_misread_dvin). ``sel`` changes only at the start of a precharge.
+``benches/misread.sp`` is written by ``benches/misread_deck.tcl`` from a schedule of twelve pairs of a write and a read and four reads right after a read, in the sequence of section 5. Each pair precharges for 0.3 ns with the write column selected, writes full-swing data through the mux from a bench driver on the muxed pair for 0.8 ns (one word line on), precharges and equalises for 1.5 ns with the read column selected, develops exactly 100 mV of the opposite data on the array side of that column, and fires SAE 0.5 ns after the precharge ends. At ss_hot the write leaves the written column line at 0.08 V to 0.17 V and the muxed pair at the rails. A bench current source of 50 uA develops the differential and stops as the pair reaches 100 mV, so the differential is the same at every corner and sample (``dvin_mv``, 100.1 to 100.2 mV at ss_hot and ff_cold, held by the row cond_misread_dvin). ``sel`` changes only at the start of a precharge.
 
-The pairs cover the reads that an array makes after a write, in both polarities on both columns:
+The schedule covers the reads that an array makes after a write or a read, in both polarities on both columns. Reads are numbered 0 to 15 in the order of the schedule.
 
-- Pairs 0 to 7 read the column just written, two pairs for each polarity and column. The first of each two reads the opposite of the amplifier's last decision. The second writes the opposite of the decision that the amplifier holds through the write and reads that decision again, as a read of one cell, a write of another cell of the same column and a read of the first cell do.
-- Pairs 8 to 11 read the other column right after the write (R1), so the muxed pair is restored only through the newly selected column.
+- Reads 0 to 3 and 6 to 9 read the column just written, two for each polarity and column. The first of each two reads the opposite of the amplifier's last decision. The second writes the opposite of the decision that the amplifier holds through the write and reads that decision again, as a read of one cell, a write of another cell of the same column and a read of the first cell do.
+- Reads 4, 5, 10 and 11 follow a read of the same column with no write phase between, each developing the opposite of the read before it. Their precharge starts 1 ns after the last SAE rose, so each takes 3.0 ns (``tread``) where a pair takes 3.3 ns (``tpair``).
+- Reads 12 to 15 read the other column right after the write (R1), so the muxed pair is restored only through the newly selected column.
 
 A read is right when ``dout`` - ``doutb`` has the right sign and at least half the supply 1 ns (``tsae``) after SAE starts to rise; an undecided read counts as a misread. The bench prints ``misreads``, ``margin_mv`` (the least differential at the amplifier, ``mbl`` - ``mblb`` with the sign of the data, as SAE starts to rise), each read's margin and ``dvin_mv``, and each line's drawn capacitance and its total (``cbl_ff``, held at 100 fF by the row cond_misread_bitline).
 
-Its tests (``tests/benches.test``, misread cases) hold the committed deck to its generator's output and the schedule to the held-data pairs in both polarities on both columns, and run the bench on the schematic slice and on stand-ins written by ``tests/cases/column_cases.tcl``: crossed outputs misread every read with the margin kept; a crossed mux gives a margin of about -99 mV and misreads every read; 2 pF on each output leaves every read undecided; 20 fF added on ``bl0`` shows in its drawn capacitance within 0.1 fF; a missing netlist gives no count. On the schematic slice at 1.5 V every read is right at tt, ss_hot and ff_cold, with a least margin of 97.4 mV at tt (``signoff sim signoff/sense_amp.toml misread --corner C --at vdd=1.5 --schematic --samples 0``).
+Its tests (``tests/benches.test``, misread cases) hold the committed deck to its generator's output and the schedule to the held-data pairs and the back-to-back reads in both polarities on both columns, and run the bench on the schematic slice and on stand-ins written by ``tests/cases/column_cases.tcl``: crossed outputs misread every read with the margin kept; a crossed mux gives a margin of about -99 mV and misreads every read; 2 pF on each output leaves every read undecided; 20 fF added on ``bl0`` shows in its drawn capacitance within 0.1 fF; a missing netlist gives no count. On the schematic slice at 1.5 V every read is right at tt, ss_hot and ff_cold, with a least margin of 97.4 mV at tt (``signoff sim signoff/sense_amp.toml misread --corner C --at vdd=1.5 --schematic --samples 0``).
 
-``benches/misread_deck.tcl -reads OUT`` writes the same schedule with the write driver off and no word line on, so that each read follows only the reads before it: after a read of each polarity, after a read of the same data, and after a change of column. That deck is a study and is not committed.
+``benches/misread_deck.tcl -reads OUT`` writes the same schedule with the write driver off and no word line on, so that each read follows only the reads before it. That deck is a study and is not committed.
 
 Run time
 --------
 
-One run of the RC-extracted slice takes 11.3 s at ff_cold on one thread (``signoff sim signoff/sense_amp.toml misread --corner ff_cold --samples 0``). KLU (``.option klu`` in the deck) factors the slice about three times faster than the default sparse solver, with the same figures. The rows run 40 samples at ss_hot and at ff_cold, and the stretch row misread_low_vdd 40 samples at each of two supplies at both corners.
+One run of the RC-extracted slice takes about 10 s at ff_cold on one thread (``signoff sim signoff/sense_amp.toml misread --corner ff_cold --samples 0``). KLU (``.option klu`` in the deck) factors the slice about three times faster than the default sparse solver, with the same figures. The rows run 40 samples at ss_hot and at ff_cold, and the stretch row misread_low_vdd 40 samples at each of two supplies at both corners.
 
 Figures on RC extraction
 ------------------------
@@ -270,29 +265,23 @@ The table below is from ``signoff run signoff/sense_amp.toml`` on the CI seeds, 
      - Misreads in the worst sample
      - Least margin_mv
    * - ss_hot, 1.5 V, CI seeds
-     - 31 of 40 (1 to 6 reads each)
-     - 6 of 12 (sample 8)
-     - 88.2
-   * - ss_hot, 1.5 V, 200 samples on seed 20261229
-     - 149 of 200 (1 to 6 reads each)
-     - 6 of 12
-     - 88.1
+     - 0 of 40
+     - 0 of 16
+     - 92.1
    * - ff_cold, 1.5 V, CI seeds
-     - 40 of 40 (2 to 5 reads each)
-     - 5 of 12 (sample 26)
-     - 91.7
-   * - ff_cold, 1.5 V, reads only (``-reads``), 200 samples on seed 20261226
+     - 0 of 40
+     - 0 of 16
+     - 94.9
+   * - ff_cold, 1.5 V, 200 samples on seed 20261234
      - 0 of 200
-     - 0
-     - 93.7
+     - 0 of 16
+     - 95.0
 
-misread_ss and misread_ff are open in ``signoff/pending``. The nominal slice misreads 5 of 12 reads at ff_cold and at tt 1.5 V -40 °C, and 6 of 12 at ss 1.5 V -40 °C. Each is a read of held data, a read right after one, or, at ss 1.5 V -40 °C, a read after a change of column that stays undecided. None misreads at ss_hot. The -40 °C crossings come from ``signoff sim signoff/sense_amp.toml misread --corner tt,ss_hot --at vdd=1.5 --at temp=-40 --samples 0``.
+misread_ss and misread_ff are met. The nominal slice also reads all 16 reads right at tt 1.5 V -40 °C and at ss 1.5 V -40 °C, with least margins of 91.6 mV and 81.4 mV (``signoff sim signoff/sense_amp.toml misread --corner tt,ss_hot --at vdd=1.5 --at temp=-40 --samples 0``).
 
-Only ``q`` and ``qb`` are reset while SAE is low, and ``x1`` and ``x2`` are left to recharge through the latch NMOS. As SAE falls after a read, the pass devices join the input gates to the muxed pair, whose written line is still low, so that line's input device is cut off while the ``x`` pair recharges, and the other input device shares its ``x`` node with the tail. In the nominal run at ff_cold, read 1 starts with ``x1`` at 0.846 V and ``x2`` at 0.731 V, 115 mV towards the written data, and ends with ``dout`` - ``doutb`` at -0.44 V against +1.5 V for a right read. The 200 reads-only samples above all read right, so the misreads at ff_cold come from the write and not from the reads before it.
+The misread bench judges a read at a fixed time and does not time it. Timed from SAE at 50% to the rising output at 50% in a copy of the nominal run at ss_hot, the slice's reads take 638.5 ps to 651.6 ps, and its first read, after the operating point, 772.5 ps. The sense bench gives 643.8 ps and 752.0 ps for the same two cases on the amplifier alone (the amplifier layout document, section 5), so the slice's mux and lines add up to about 20 ps and every read of the slice meets the 800 ps of delay_ss.
 
-At ss_hot the failing samples misread in one polarity, where their reads are late rather than wrong. The sample's offset (sigma 16.6 mV on the CI seeds, open in offset_sigma) takes part of the 90 mV that reaches the amplifier, and the RC-extracted latch, slowed by the wiring of ``q`` and ``qb``, then regenerates past the 1 ns window. On the schematic slice every read of the nominal run at ss_hot resolves to within 10 mV of the rails.
-
-The fault equalise_open cannot be shown by misread_ss, which fails without the fault, so its entry is listed in ``signoff/pending``; the entry equalise_open_restore, on the same patch, is caught by precharge_restore.
+The fault equalise_open is not caught by misread_ss. On the CI samples at ss_hot its copy reads every read right, and the lines that the open equaliser leaves apart lower the least margin from 92.1 mV to 80.8 mV. Its entry is listed in ``signoff/pending``, and the entry equalise_open_restore, on the same patch, is caught by precharge_restore.
 
 7. Pattern bench (benches/pattern.sp)
 =====================================

@@ -37,6 +37,11 @@ The strips of the left half are listed below from the array side down. A finger 
      - w_input / 4
      - ``vss`` D ``tail`` MI2 ``x2`` MI2 ``tail`` MI1 ``x1`` MI1 ``tail`` D ``vss``
      - MI1 MI1 below MI2 MI2, mirrored to MI2 MI2 below MI1 MI1 on the right
+   * - precharge_x
+     - PMOS
+     - w_precharge_x
+     - ``x1`` MX1 ``vdd``
+     - in an n-well of its own between the two ptap rings; the gate runs across the axis to SAE
    * - latch_n
      - NMOS
      - w_latch_n / 2
@@ -49,8 +54,8 @@ The strips of the left half are listed below from the array side down. A finger 
      - gate contact inside the strip
    * - output_p
      - PMOS
-     - w_out_p / 2
-     - ``vdd`` MOP1 ``dout`` MOP1 ``vdd``
+     - w_out_p / 4
+     - ``vdd`` MOP1 ``dout`` MOP1 ``vdd`` MOP1 ``dout`` MOP1 ``vdd``
      - gate contacts inside the strip
    * - latch_p
      - PMOS
@@ -68,14 +73,14 @@ The strips of the left half are listed below from the array side down. A finger 
 
    The amplifier, rendered from its GDS with the kit's KLayout layer properties by ``make views`` (``layout/render.py``). The array side is at the top.
 
-Each device of the input and latch NMOS pairs has fingers in both halves, and a mirror about the axis maps every finger of one device onto a finger of the other. The two fingers of a latch NMOS device lie in opposite halves at opposite heights, so the pair is common-centroid, AB over BA. The input pair is placed AABB over BBAA in the same way. The latch PMOS devices have the kit's minimum width, so each has one finger, mirrored about the axis beside a dummy. Every dummy (D) appears in the schematic: MDI1 to MDI4 (drain ``tail``), MDL1 to MDL4 (drains ``q``, ``qb``, ``x1``, ``x2``) and MDP1 and MDP2 (drains ``q`` and ``qb``), each with its gate on its supply.
+Each device of the input and latch NMOS pairs has fingers in both halves, and a mirror about the axis maps every finger of one device onto a finger of the other. The two fingers of a latch NMOS device lie in opposite halves at opposite heights, so the pair is common-centroid, AB over BA. The input pair is placed AABB over BBAA in the same way. The latch PMOS devices have the kit's minimum width, so each has one finger, mirrored about the axis beside a dummy. Every dummy (D) appears in the schematic: MDI1 to MDI4 (drain ``tail``), MDL1 to MDL4 (drains ``q``, ``qb``, ``x1``, ``x2``) and MDP1 and MDP2 (drains ``q`` and ``qb``), each with its gate on its supply. The ``x1`` and ``x2`` reset devices MX1 and MX2 have one finger each, mirrored about the axis.
 
-A ptap ring closes around the NMOS strips and an ntap ring around each of the two n-wells. Each ring has a tap bar at its top and bottom, and its sides lie on the slice boundary, centred on it, so that neighbouring slices share them. The vdd rails run in metal1 over the ring sides for the whole height, tied to the n-well rings, and every tap bar carries metal1 with contacts, broken where a track of another net crosses it. The latch NMOS fingers are 0.55 um because the gate contacts outside the strip must keep 0.235 um (licon.9 with psdm.5a) from the ptap ring and 0.19 um (licon.14) from the strip, which leaves 0.555 um for a finger. The iso6 sizes file therefore sets w_latch_n to 1.1 um, where the topology table has 1.2 um.
+One ptap ring closes around the output and latch NMOS and another around the input pair and tail, and an ntap ring closes around each of the three n-wells. The two ptap rings are joined by a ``vss`` track on the axis across the n-well of ``precharge_x``, with a contact of its own on each bar, because the bar's metal1 is broken where the ``x1`` and ``x2`` tracks cross it. Each ring has a tap bar at its top and bottom, and its sides lie on the slice boundary, centred on it, so that neighbouring slices share them. The vdd rails run in metal1 over the ring sides for the whole height, tied to the n-well rings, and every tap bar carries metal1 with contacts, broken where a track of another net crosses it. The latch NMOS fingers are 0.55 um because the gate contacts outside the strip must keep 0.235 um (licon.9 with psdm.5a) from the ptap ring and 0.19 um (licon.14) from the strip, which leaves 0.555 um for a finger. The sizes file therefore sets w_latch_n to 1.1 um, where the topology table has 1.2 um for iso6.
 
 2. Tracks and joins
 ===================
 
-Each half has three vertical metal1 tracks, and the axis a fourth. O (±1.065 um) lies over the gate contacts outside the strips, M (±0.68 um) over the strips, I (±0.34 um) at their inner edges and C on the axis. C carries only nets that are their own mirror image (``tail``, the SAE and dummy gates that run across the axis, and a ``vdd`` tie). A contact leaves its strip on li to a track, and tracks are joined across the axis by metal2 jumpers. The build refuses two nets whose metal1 pieces meet on one track.
+Each half has three vertical metal1 tracks, and the axis a fourth. O (±1.065 um) lies over the gate contacts outside the strips, M (±0.68 um) over the strips, I (±0.34 um) at their inner edges and C on the axis. C carries only nets that are their own mirror image (``tail``, the SAE and dummy gates that run across the axis, a ``vdd`` tie and the ``vss`` join of the two ptap rings). A contact leaves its strip on li to a track, and tracks are joined across the axis by metal2 jumpers. The build refuses two nets whose metal1 pieces meet on one track.
 
 The nets sit on the tracks as follows.
 
@@ -94,6 +99,10 @@ The nets sit on the tracks as follows.
      - ``g2`` above the middle, ``g1`` below
      - ``x1``, down from its column
      - ``x2``, down from its column
+   * - precharge_x
+     - SAE gate contact
+     - ``x1``, through its column
+     - ``x2``
    * - latch_n
      - ``qb`` above the break, ``q`` below
      - ``x1`` down to its column, then ``q``
@@ -110,14 +119,14 @@ The common centroid puts each net of a pair in both halves, so each pair crosses
 - ``q`` and ``qb`` are joined across the axis in the break of the latch strip, on three levels, and again below it, so that below the latch each half carries one of them on its M track.
 - The latch PMOS gates reach the other half's M track on two jumpers above the latch PMOS strip.
 
-SAE runs in metal3 over the O tracks at ±1.065 um, so it is never between ``q`` and ``qb`` and the two trunks see mirrored neighbours. It drops to the gate contacts of the pass and tail strips on the O tracks and to the precharge gate on the axis through a metal2 bar. Magic does not stack a via1 on an mcon reliably (a via1 over the column contact of a 0.42 um pass finger wrote no cut), so every via1 stands beside the contact that it meets.
+SAE runs in metal3 over the O tracks at ±1.065 um, so it is never between ``q`` and ``qb`` and the two trunks see mirrored neighbours. It drops to the gate contacts of the pass, tail and ``precharge_x`` strips on the O tracks and to the precharge gate on the axis through a metal2 bar. Magic does not stack a via1 on an mcon reliably (a via1 over the column contact of a 0.42 um pass finger wrote no cut), so every via1 stands beside the contact that it meets.
 
 3. Width and pitch
 ==================
 
-The amplifier's GDS bounding box is 3.47 um wide and 26.825 um high (93.1 um\ :sup:`2`). Its ring sides are centred on the slice boundary, so the box reaches past the 2.94 um pitch by one ring side (0.17 um of tap) and the n-well beyond each half (0.18 um each, difftap.10), 0.53 um in all, which the neighbouring slices share. The configuration holds the width in two places. The row width_sa_latch bounds ``sa_latch.width_um`` at 3.47 um, and the goal ``slice_pitch_excess_um`` computes the width less 0.53 um less two widths of ``sram_6t`` as drawn and bounds it at zero (within half a grid step), so a wider redraw or a wider bit cell fails ``signoff run``. The fault ``wide_slice`` moves the ring sides 0.05 um out and is caught by the row.
+The amplifier's GDS bounding box is 3.47 um wide and 30.86 um high (107.1 um\ :sup:`2`). Its ring sides are centred on the slice boundary, so the box reaches past the 2.94 um pitch by one ring side (0.17 um of tap) and the n-well beyond each half (0.18 um each, difftap.10), 0.53 um in all, which the neighbouring slices share. The configuration holds the width in two places. The row width_sa_latch bounds ``sa_latch.width_um`` at 3.47 um, and the goal ``slice_pitch_excess_um`` computes the width less 0.53 um less two widths of ``sram_6t`` as drawn and bounds it at zero (within half a grid step), so a wider redraw or a wider bit cell fails ``signoff run``. The fault ``wide_slice`` moves the ring sides 0.05 um out and is caught by the row.
 
-The pitch bounds the finger widths. A strip with gate contacts outside it holds fingers of at most 0.555 um (NMOS) or 0.51 um (PMOS), a strip with gate contacts inside holds at most 0.57 um (NMOS) or 0.525 um (PMOS), and the kit's minimum is 0.42 um. With the finger counts of section 1, the layout draws w_input from 1.68 um to 2.22 um, w_latch_n from 0.84 um to 1.11 um, w_pass from 0.84 um to 1.02 um, w_out_p from 0.84 um to 1.05 um, w_latch_p from 0.42 um to 0.525 um, w_out_n from 0.42 um to 0.57 um, w_tail from 0.42 um to 0.555 um and w_precharge from 0.42 um to 0.795 um, at any length the kit allows. Outside that window the layout script stops with a message that names the strip. iso5 of the topology table, with a 0.7 um latch PMOS and 1 um input fingers, is refused at the first of them.
+The pitch bounds the finger widths. A strip with gate contacts outside it holds fingers of at most 0.555 um (NMOS) or 0.51 um (PMOS), a strip with gate contacts inside holds at most 0.57 um (NMOS) or 0.525 um (PMOS), and the kit's minimum is 0.42 um. With the finger counts of section 1, the layout draws w_input from 1.68 um to 2.22 um, w_latch_n from 0.84 um to 1.11 um, w_pass from 0.84 um to 1.02 um, w_out_p from 1.68 um to 2.0 um (a finger over 0.5 um brings its column contacts under 0.17 um, li.3, from the li that joins the gate contacts to the I track), w_latch_p from 0.42 um to 0.525 um, w_out_n from 0.42 um to 0.57 um, w_tail from 0.42 um to 0.555 um, w_precharge from 0.42 um to 0.795 um and w_precharge_x from 0.42 um to 0.51 um, at any length the kit allows. Outside that window the layout script stops with a message that names the strip. iso5 of the topology table, with a 0.7 um latch PMOS and 1 um input fingers, is refused at the first of them.
 
 4. Checks
 =========
@@ -134,42 +143,42 @@ The pitch bounds the finger widths. A strip with gate contacts outside it holds 
      - Worst mirrored coupling (fF)
      - Verdict
    * - ``q``/``qb``
-     - 5.867
-     - 5.869
-     - -0.03
-     - +0.036 (``x1``/``x2``)
+     - 6.400
+     - 6.404
+     - -0.06
+     - +0.038 (``x1``/``x2``)
      - PASS
    * - ``x1``/``x2``
-     - 3.624
-     - 3.592
-     - +0.89
+     - 5.244
+     - 5.222
+     - +0.43
      - +0.070 (``g1``/``g2``)
      - PASS
    * - ``g1``/``g2``
-     - 3.843
+     - 3.842
      - 3.813
-     - +0.79
-     - -0.071 (``vdd``)
+     - +0.76
+     - +0.070 (``x1``/``x2``)
      - PASS
    * - ``dout``/``doutb``
-     - 1.865
-     - 1.865
-     - +0.02
+     - 2.212
+     - 2.212
+     - +0.03
      - 0.000
      - PASS
    * - ``bl``/``blb``
      - 0.616
-     - 0.616
+     - 0.615
      - 0.00
      - 0.000
      - PASS
 
-With mismatch off the extracted layout gives a nominal offset of -1.71 mV and a dead band of 14.11 mV (``signoff sim signoff/sense_amp.toml offset --corner tt --samples 0``).
+With mismatch off the extracted layout gives a nominal offset of +3.61 mV and a dead band of 21.68 mV (``signoff sim signoff/sense_amp.toml offset --corner tt --samples 0``).
 
 5. Three layouts
 ================
 
-The table below sets the first layout (commit e445f75), the stacked-row layout of commit 8d8ad83 and this layout side by side. All three are on RC extraction, the first two at w_latch_n = 1.2 um and this one at 1.1 um. Each figure names the run that made it.
+The table below sets the first layout (commit e445f75), the stacked-row layout of commit 8d8ad83 and this layout side by side. All three are on RC extraction, the first two at w_latch_n = 1.2 um and this one at 1.1 um, with ``x1`` and ``x2`` reset, the latch NMOS 0.3 um long, the output PMOS 2.0 um wide and tail fingers of 0.555 um. Each figure names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +192,7 @@ The table below sets the first layout (commit e445f75), the stacked-row layout o
    * - Width x height (um), GDS bounding box
      - 9.50 x 13.05
      - 4.78 x 25.09
-     - 3.47 x 26.825
+     - 3.47 x 30.86
      - ``signoff run``, figure ``sa_latch.width_um``
    * - Width at the slice boundary (um, two bit cells 2.94)
      - 9.50
@@ -193,17 +202,17 @@ The table below sets the first layout (commit e445f75), the stacked-row layout o
    * - Area (um\ :sup:`2`, stretch row area at most 120)
      - 124.0
      - 119.9
-     - 93.1
+     - 107.1
      - ``signoff run``, figure ``sa_latch.area_um2``
    * - Wiring of ``q`` / ``qb`` (fF)
      - 5.12 / 5.00
      - 5.51 / 5.60
-     - 5.87 / 5.87
+     - 6.40 / 6.40
      - ``make symmetry``
    * - Wiring of ``x1`` / ``x2`` (fF)
      - 2.13 / 1.45
      - 2.98 / 2.96
-     - 3.62 / 3.59
+     - 5.24 / 5.22
      - ``make symmetry``
    * - Wiring of ``g1`` / ``g2`` (fF)
      - 3.37 / 3.41
@@ -213,7 +222,7 @@ The table below sets the first layout (commit e445f75), the stacked-row layout o
    * - Wiring of ``dout`` / ``doutb`` (fF)
      - 1.20 / 1.20
      - 0.85 / 0.85
-     - 1.87 / 1.87
+     - 2.21 / 2.21
      - ``make symmetry``
    * - Wiring of ``bl`` / ``blb`` (fF)
      - 0.41 / 0.40
@@ -228,37 +237,37 @@ The table below sets the first layout (commit e445f75), the stacked-row layout o
    * - Nominal offset, dead band (mV)
      - +1.81, 7.96
      - -0.20, 14.06
-     - -1.71, 14.11
+     - +3.61, 21.68
      - ``signoff sim ... offset --samples 0``
    * - Offset sigma, CI seeds, 40 samples (mV, limit 12)
      - 9.31
      - 17.46 *
-     - 16.63 *
+     - 20.34 *
      - ``signoff run``
    * - Offset sigma, CI seeds, 200 samples (mV)
      - 11.03
      - 17.09 *
-     - 17.31 *
+     - not run
      - ``signoff sim ... offset --samples 200``
    * - Offset sigma, new seed (mV)
      - 13.39 * (40 samples, seed 20261225)
      - 16.04 * (200 samples, seed 20261226)
-     - 15.37 * (200 samples, seed 20261227)
+     - 17.60 * (200 samples, seed 20261233)
      - ``signoff sim ... offset --samples N --seed S``
    * - delay_tt (ps, limit 300)
      - 305.1 / 310.8 *
      - 345.6 / 346.3 *
-     - 380.7 / 389.4 *, 463.9 * after idle
+     - 368.4 / 366.0 *, 410.1 * after idle
      - ``signoff run``
    * - delay_ss (ps, limit 800)
      - 526.7 / 542.1
      - 613.0 / 617.3
-     - 719.0 / 773.7, 832.1 * after idle
+     - 648.2 / 643.8, 752.0 after idle
      - ``signoff run``
    * - energy_tt (fJ, limit 100)
      - 102.2 / 108.3 *
      - 102.9 / 106.0 *
-     - 110.0 / 115.0 *
+     - 139.0 / 140.6 *
      - ``signoff run``
    * - Kickback, worst corner (mV, limit 50)
      - 12.0
@@ -268,7 +277,7 @@ The table below sets the first layout (commit e445f75), the stacked-row layout o
    * - Sense at 1.2 V, tt (ps, ``dout`` / ``doutb``)
      - 813.5 / none
      - none / none
-     - none / none
+     - 994.7 / 996.0, none after idle
      - ``signoff sim ... sense --corner tt --at vdd=1.2``
    * - Sense at 1.2 V, ss_hot (ps)
      - 966.7 / none
@@ -278,12 +287,12 @@ The table below sets the first layout (commit e445f75), the stacked-row layout o
    * - Sense at 1.2 V, ff_cold (ps)
      - 621.9 / 685.7
      - 918.6 / 1000.8
-     - none / none
+     - 836.1 / 830.4, 1033.5 after idle
      - ``signoff sim ... sense --corner ff_cold --at vdd=1.2``
 
 An asterisk marks a figure past its limit, and "none" a read whose output found no 50% crossing in its cycle. Each delay pair is a read after a read of the opposite data, in both polarities. The sense bench also times the first read after idle, from the operating point, and only this layout's column gives that figure. The first two columns come from the runs recorded at their commits. This layout's figures come from ``signoff run signoff/sense_amp.toml`` and the commands named, on the commit that brought it.
 
-At the pitch the amplifier is 22% smaller in area than the stacked rows and still symmetric, but it is slower and uses more energy. The table below splits the wiring cost at tt. Each line zeroes one group of wiring capacitors, or shorts the wire resistors, in a copy of the RC-extracted netlist and reruns the sense deck that ``signoff sim`` wrote (ngspice on ``run.sp`` with the edited ``cells.spice``).
+At the pitch the amplifier is 11% smaller in area than the stacked rows and still symmetric, but it uses more energy, and at tt it is slower. The reset of ``x1`` and ``x2`` charges both nodes to the supply in every cycle. On a copy of the extracted netlist without the delay sizes (latch NMOS 0.35 um long, output PMOS 0.84 um, tail fingers 0.42 um) the amplifier takes 132.9 fJ, 495.5 ps at tt and 917.8 ps at ss_hot on the first read after idle, so the delay sizes cost 7.7 fJ. The table below splits the wiring cost at tt on the draw before the reset (commit 3b18894). Each line zeroes one group of wiring capacitors, or shorts the wire resistors, in a copy of the RC-extracted netlist and reruns the sense deck that ``signoff sim`` wrote (ngspice on ``run.sp`` with the edited ``cells.spice``).
 
 .. list-table::
    :header-rows: 1
@@ -352,7 +361,7 @@ The layout script draws any size point of the window of section 3. ``tests/point
      - 0.5/0.4
      - 0.5/0.15
      - 1.0/0.15
-     - 3.470 x 28.090
+     - 3.470 x 33.185
      - PASS
      - PASS
    * - short
@@ -361,7 +370,7 @@ The layout script draws any size point of the window of section 3. ``tests/point
      - 0.42/0.2
      - 0.42/0.15
      - 0.84/0.15
-     - 3.470 x 25.475
+     - 3.470 x 30.570
      - PASS
      - PASS
 
@@ -370,9 +379,9 @@ Two more cases must stop the layout with a message: ``narrow`` sets pass fingers
 7. Faults
 =========
 
-The planted faults of the amplifier are patches under ``tests/faults/`` on the schematic, the layout script, the library of turned strips and the sizes file, and ``signoff run`` applies each to a copy. ``latch_short`` bridges the ``q`` and ``qb`` tracks below the latch and ``input_length`` draws one input finger 0.01 um long, both in the layout only, and LVS fails on each. ``tail_quarter`` removes three of the four tail fingers from the schematic and erases their diffusion from the layout, breaking the mirror, and stays clean in DRC and LVS. delay_ss cannot catch it while that row fails without it on the first read after idle, so its entry is listed, and the entry ``tail_quarter_pattern`` catches it on the pattern bench. ``tail_long`` draws the four tail fingers four times as long (0.6 um) through the sizes file, in the schematic and the layout alike, and the pattern bench catches it. ``wide_slice`` is caught by the row width_sa_latch.
+The planted faults of the amplifier are patches under ``tests/faults/`` on the schematic, the layout script, the library of turned strips and the sizes file, and ``signoff run`` applies each to a copy. ``latch_short`` bridges the ``q`` and ``qb`` tracks below the latch and ``input_length`` draws one input finger 0.01 um long, both in the layout only, and LVS fails on each. ``tail_quarter`` removes three of the four tail fingers from the schematic and erases their diffusion from the layout, breaking the mirror, and stays clean in DRC and LVS. delay_ss catches it, with 1009.9 ps at ss_hot on the first read after idle. ``tail_long`` draws the four tail fingers four times as long (0.6 um) through the sizes file, in the schematic and the layout alike, and delay_ss catches it with 914.0 ps. ``wide_slice`` is caught by the row width_sa_latch.
 
 8. Not run
 ==========
 
-The sense bench at 1.2 V was run once at each corner and found no output edge at any of them, and the offset bench at 1.2 V (stretch row offset_low_vdd) gives a figure in 2 of its 80 samples. The size points were checked for DRC and LVS only. The slice was not tiled with a neighbour, so the shared ring sides and rails were checked only as drawn in one cell. The bit cell's margins and the pattern test come with the read-path slice.
+The sense bench at 1.2 V was run once at each corner (section 5) and finds no output edge at ss_hot, and the offset bench at 1.2 V (stretch row offset_low_vdd) gives no figure in any of its 80 samples. The size points were checked for DRC and LVS only. The slice was not tiled with a neighbour, so the shared ring sides and rails were checked only as drawn in one cell. The bit cell's margins and the pattern test come with the read-path slice.

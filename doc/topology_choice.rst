@@ -9,7 +9,7 @@ Sense Amplifier Topology Choice
 1. Choice
 =========
 
-``sa_latch`` is drawn as the input-isolated latch, at the sizes of candidate iso6 below. Two PMOS pass devices connect ``bl`` and ``blb`` to the input gates ``g1`` and ``g2`` while SAE is low and open as SAE rises, so the channel charge of the input pair is drawn from the small isolated gate nodes and not from the 100 fF bitlines. The gates then follow their channels down, which keeps the input pair at a low overdrive and a high gain while the latch integrates, and the mismatch of the latch pairs is divided by that gain. Only ``q`` and ``qb`` are precharged. The internal nodes ``x1`` and ``x2`` are charged through the latch NMOS pair, to about 1.0 V at tt (section 3), which saves the energy of two more precharge devices and keeps every read at full speed.
+``sa_latch`` is drawn as the input-isolated latch, grown from candidate iso6 below. Two PMOS pass devices connect ``bl`` and ``blb`` to the input gates ``g1`` and ``g2`` while SAE is low and open as SAE rises, so the channel charge of the input pair is drawn from the small isolated gate nodes and not from the 100 fF bitlines. The gates then follow their channels down, which keeps the input pair at a low overdrive and a high gain while the latch integrates, and the mismatch of the latch pairs is divided by that gain. While SAE is low, ``q``, ``qb``, ``x1`` and ``x2`` are all precharged to the supply. The candidates precharge only ``q`` and ``qb`` and leave ``x1`` and ``x2`` to the latch NMOS pair, about 1.0 V at tt (section 3), which saves the energy of two precharge devices. On the RC-extracted slice that left each read to start from the history of the last write, and reads of held data after a write of the opposite data misread at ff 1.5 V -40 °C, so the drawn block resets ``x1`` and ``x2`` too. Its latch NMOS (0.3 um long), output PMOS (2.0 um) and tail (four fingers of 0.555 um) are then sized for the first read after idle at ss_hot.
 
 The single-tail latch of the reference dissertation (*Design of a high speed and low power Sense Amplifier*, section 3.5.2) puts its input gates on the floating bitlines. Its kickback grows with input gate area (41 mV at tt with a 1/0.5 pair), which caps the input pair near 0.5 um2, and its offset then stays between 17 mV and 28 mV at every latch size tried. The best single-tail candidate meets 3 of the 5 binding rows and the best isolated candidate meets all 5 on the schematic. The input-isolated latch follows the proposed amplifier of the same dissertation (section 3.6).
 

@@ -193,10 +193,15 @@ proc tu::mcon_pair {x y} {
         [expr {$x + $mcon_pad_x}] [expr {$y + $mcon_pad_y}]
 }
 
-# via1 with pads long along metal1 (y) and metal2 (x)
+# via1 with pads long along metal1 (y) and metal2 (x).  The centre is
+# snapped first: edges snapped one by one from a centre half a grid step
+# off round apart in floating point, and leave a pad 0.025 um over the
+# cut (via.5a).
 proc tu::via1 {x y} {
     variable via_half
     variable via_long
+    set x [snap $x]
+    set y [snap $y]
     rect m1 [expr {$x - $via_half}] [expr {$y - $via_long}] [expr {$x + $via_half}] [expr {$y + $via_long}]
     rect m2 [expr {$x - $via_long}] [expr {$y - $via_half}] [expr {$x + $via_long}] [expr {$y + $via_half}]
     rect via1 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}]

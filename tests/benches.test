@@ -164,6 +164,30 @@ test misread-deck-held-data "the schedule reads held data after an opposite writ
     lsort -unique $found
 } -result {00 01 10 11}
 
+# A read right after a read of the same column, with no write phase
+# between, develops the opposite data; the schedule must hold it in both
+# polarities on both columns, and the deck must judge it tsae after its
+# own SAE edge, tread after the read before it
+test misread-deck-back-to-back "the schedule reads opposite data back to back, each column and polarity" -body {
+    set channel [open benches/misread_deck.tcl]
+    set text [read $channel]
+    close $channel
+    regexp {set pairs \{\n(.*?)\n\}} $text -> pairs
+    set found {}
+    for {set index 1} {$index < [llength $pairs]} {incr index} {
+        lassign [lindex $pairs [expr {$index - 1}]] - low_before read_before
+        lassign [lindex $pairs $index] written low read
+        if {$written eq "-" && $read == $read_before && $low != $low_before} {
+            lappend found $read$low
+        }
+    }
+    set channel [open benches/misread.sp]
+    set deck [read $channel]
+    close $channel
+    set rises [regexp -all -inline -line {^let t_sae = tstart \+ [0-9]+ \* tpair \+ [0-9]+ \* tread - thold$} $deck]
+    list [lsort -unique $found] [llength $rises] [lindex $rises 4]
+} -result [list {00 01 10 11} $reads {let t_sae = tstart + 4 * tpair + 1 * tread - thold}]
+
 # The reads-only study deck keeps the write driver and every word line
 # off, and reads the same schedule
 test misread-deck-reads "the reads-only deck never writes" -body {

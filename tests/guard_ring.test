@@ -189,15 +189,15 @@ test guard-ring-built-cells "every built cell passes against the project's table
     set found
 } -result {sa_latch 0 PASS sram_6t 0 PASS sa_precharge 0 PASS sa_colmux 0 PASS sa_column 0 PASS}
 
-test guard-ring-amplifier-rings "the amplifier alone and in the slice has its three rings" -body {
+test guard-ring-amplifier-rings "the amplifier alone and in the slice has its five rings" -body {
     set found {}
     foreach cell {sa_latch sa_column} {
         lassign [check build/gds/$cell.gds] status text
-        foreach ring {nmos lower_well array_well} {
+        foreach ring {nmos_latch nmos_input lower_well reset_well array_well} {
             lappend found [ring_verdict $text $ring] [lindex [figures $text $ring] 3]
         }
     }
     set found
-} -result {PASS {26/26 nmos} PASS {10/10 pmos} PASS {4/4 pmos} PASS {26/26 nmos} PASS {10/10 pmos} PASS {4/4 pmos}}
+} -result [lrepeat 2 PASS {10/10 nmos} PASS {16/16 nmos} PASS {14/14 pmos} PASS {2/2 pmos} PASS {4/4 pmos}]
 
 cleanupTests

@@ -201,4 +201,22 @@ test turned-track-name "an unknown track is refused" -body {
     tu::track Q
 } -returnCodes error -result {no track named Q}
 
+# A via centre half a grid step off still leaves the metal1 pad 0.03 um
+# over the cut at both ends (via.5a), as a centre on the grid does
+proc via_overlaps {x y} {
+    fresh
+    tu::via1 $x $y
+    foreach shape $::painted {
+        lassign $shape layer x0 y0 x1 y1
+        set edges($layer) [list $y0 $y1]
+    }
+    lassign $edges(m1) pad0 pad1
+    lassign $edges(via1) cut0 cut1
+    list [format %.3f [expr {$cut0 - $pad0}]] [format %.3f [expr {$pad1 - $cut1}]]
+}
+
+test turned-via-half-grid "a via1 centred half a grid step off keeps its pad 0.03 um over the cut" -body {
+    concat [via_overlaps -0.68 32.2825] [via_overlaps -0.68 32.2805] [via_overlaps -0.68 32.28]
+} -result {0.030 0.030 0.030 0.030 0.030 0.030}
+
 cleanupTests

@@ -12,6 +12,7 @@ T {Input isolation} -800 -640 0 0 0.4 0.4 {}
 T {Latch core and precharge} -200 -640 0 0 0.4 0.4 {}
 T {Output inverters} 1040 -640 0 0 0.4 0.4 {}
 T {Tail fingers} 40 20 0 0 0.4 0.4 {}
+T {x1 and x2 reset} 2680 -640 0 0 0.4 0.4 {}
 T {The tail is four separate equal devices instead of one nf=4 device,
 so a quarter tail is still a legal device.} 40 50 0 0 0.3 0.3 {}
 N -260 -560 -200 -560 {}
@@ -403,3 +404,25 @@ C {lab_pin.sym} 2120 -470 0 1 {name=p120 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 2080 -500 0 0 {name=p121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -530 0 1 {name=p122 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 -500 0 1 {name=p123 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -500 0 0 {name=MX1
+W="tcleval($w_precharge_x)"
+L="tcleval($l_precharge_x)"
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2720 -470 0 1 {name=p140 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2680 -500 0 0 {name=p141 sig_type=std_logic lab=sae}
+C {lab_pin.sym} 2720 -530 0 1 {name=p142 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2720 -500 0 1 {name=p143 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -500 0 0 {name=MX2
+W="tcleval($w_precharge_x)"
+L="tcleval($l_precharge_x)"
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2920 -470 0 1 {name=p144 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2880 -500 0 0 {name=p145 sig_type=std_logic lab=sae}
+C {lab_pin.sym} 2920 -530 0 1 {name=p146 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 -500 0 1 {name=p147 sig_type=std_logic lab=vdd}

@@ -4,9 +4,11 @@
 # Drawn at the pitch of two bit cells with its devices turned: each
 # strip below is the left half of the slice, and the right half is its
 # mirror image with the partner nets.  From the bottom: precharge, latch
-# PMOS and output PMOS in one n-well; output NMOS, latch NMOS (B over A
-# on the left, A over B on the right), input pair (A A over B B on the
-# left) and tail; pass devices in the array-side n-well on top.
+# PMOS and output PMOS in one n-well; output NMOS and latch NMOS (B over
+# A on the left, A over B on the right) in one ptap ring; the x1 and x2
+# reset in an n-well of its own; input pair (A A over B B on the left)
+# and tail in a second ptap ring; pass devices in the array-side n-well
+# on top.
 
 set root $env(ROOT)
 set cell $env(CELL)
@@ -31,13 +33,13 @@ set O [tu::track O]
 set M [tu::track M]
 set I [tu::track I]
 
-# Finger widths: four fingers of each input device, two of each latch
-# NMOS, pass and output PMOS device, one of the others; two tail
+# Finger widths: four fingers of each input and output PMOS device, two
+# of each latch NMOS and pass device, one of the others; two tail
 # fingers on each side
-set w_in   [expr {$w_input / 4.0}]
-set w_ln   [expr {$w_latch_n / 2.0}]
-set w_pa   [expr {$w_pass / 2.0}]
-set w_op   [expr {$w_out_p / 2.0}]
+set width_input    [expr {$w_input / 4.0}]
+set width_latch_n  [expr {$w_latch_n / 2.0}]
+set width_pass     [expr {$w_pass / 2.0}]
+set width_output_p [expr {$w_out_p / 4.0}]
 
 # Spacings, um
 set tap_to_diff   0.27    ;# difftap.3
@@ -82,7 +84,11 @@ set y [expr {max([tu::top latch_p] + $tap_to_diff, $gate_y + 3 * $level)}]
 
 # Output PMOS: dout on the left, its gates stepped from the I track to q
 tu::isolate I output_p
-tu::strip output_p pfet $w_op bare $y [list \
+tu::strip output_p pfet $width_output_p bare $y [list \
+    [list col vdd ring] \
+    [list gate q $l_out inner] \
+    [list col dout O] \
+    [list gate q $l_out inner] \
     [list col vdd ring] \
     [list gate q $l_out inner] \
     [list col dout O] \
@@ -101,7 +107,7 @@ tu::well $y_p0 $y
 tu::point 0.0 vdd [expr {$y - 0.145}]
 
 # ----------------------------------------------------------------------
-# NMOS: output, latch, input and tail in one ptap ring
+# NMOS: output and latch in the first ptap ring
 # ----------------------------------------------------------------------
 
 set y [expr {$y + $well_over + $well_to_ptap}]
@@ -128,7 +134,7 @@ set y [expr {$y + 0.32 + $level + 0.30}]
 # Latch NMOS.  Left: B below (qb, gate q, x2), A above (q, gate qb, x1);
 # the break between them holds the joins of q and qb across the axis
 set break [expr {2 * $level_apart + 0.50}]
-tu::strip latch_n nfet $w_ln padded $y [list \
+tu::strip latch_n nfet $width_latch_n padded $y [list \
     [list col vss ring] \
     [list gate vss $l_latch_n ring] \
     [list col qb I] \
@@ -154,12 +160,54 @@ set y [expr {[tu::top latch_n] + 0.30}]
 # Joins of x1 and x2 across the axis
 tu::jumper x1 $M [expr {-$I}] [expr {$y + 0.16}]
 tu::jumper x2 $I [expr {-$M}] [expr {$y + 0.16 + $level}]
-set y [expr {$y + 0.32 + $level + 0.30}]
+set y [expr {$y + 0.32 + $level + 0.20}]
+
+# The two ptap rings are joined on the axis across the n-well between.
+# The bar's metal1 is broken either side of the axis, so the join has a
+# contact of its own on each bar.
+set y_n1 $y
+set y [tu::bar ptap $y]
+tu::ring ptap $y_n0 $y
+tu::mcon_pair 0.0 [expr {$y - 0.145}]
+tu::point 0.0 vss [expr {$y - 0.145}]
+set y [expr {$y + $well_to_ptap + $well_over}]
+
+# ----------------------------------------------------------------------
+# Middle n-well: reset of x1 and x2
+# ----------------------------------------------------------------------
+
+set y_x0 $y
+set y [tu::bar ntap $y]
+set bar_top $y
+set y [expr {$y + $tap_to_diff}]
+tu::strip precharge_x pfet $w_precharge_x padded $y [list \
+    [list col vdd [list bar [expr {$bar_top - 0.05}]]] \
+    [list gate sae $l_precharge_x OO] \
+    [list col x1 M 0.45]]
+set reset_gate [tu::centre precharge_x 1]
+tu::sae_drop $O [expr {$reset_gate + 0.3}]
+tu::point_pair $O sae [expr {$reset_gate + 0.3}]
+set y [expr {[tu::top precharge_x] + $tap_to_diff}]
+set y_x1 $y
+set y [tu::bar ntap $y]
+tu::ring ntap $y_x0 $y
+tu::well $y_x0 $y
+set y [expr {$y + $well_over + $well_to_ptap}]
+
+# ----------------------------------------------------------------------
+# NMOS: input pair and tail in the second ptap ring
+# ----------------------------------------------------------------------
+
+set y_n2 $y
+set y [tu::bar ptap $y]
+tu::mcon_pair 0.0 [expr {$y - 0.145}]
+tu::point 0.0 vss [expr {$y - 0.145}]
+set y [expr {$y + $tap_to_diff}]
 
 # Input pair: A A below B B on the left, dummies at both ends; the tall
 # middle tail column holds the crossing of g1 and g2
 set middle [expr {3 * $level + 0.60}]
-tu::strip input nfet $w_in padded $y [list \
+tu::strip input nfet $width_input padded $y [list \
     [list col vss ring] \
     [list gate vss $l_input ring] \
     [list col tail C] \
@@ -201,13 +249,13 @@ tu::sae_drop $O $tail_col
 tu::point_pair $O sae $tail_col
 set y [expr {[tu::top tail] + $tap_to_diff}]
 
-set y_n1 $y
+set y_n3 $y
 set y [tu::bar ptap $y]
-tu::ring ptap $y_n0 $y
+tu::ring ptap $y_n2 $y
 # Tie the tail's top column to the bar
 set tail_top [tu::centre tail 4]
 set x0 [tu::edge padded nfet]
-tu::pair li [expr {$x0 + 0.06}] $tail_top [expr {$x0 + $w_tail - 0.06}] [expr {$y_n1 + 0.05}]
+tu::pair li [expr {$x0 + 0.06}] $tail_top [expr {$x0 + $w_tail - 0.06}] [expr {$y_n3 + 0.05}]
 set y [expr {$y + $well_to_ptap + $well_over}]
 
 # ----------------------------------------------------------------------
@@ -217,7 +265,7 @@ set y [expr {$y + $well_to_ptap + $well_over}]
 set y_a0 $y
 set y [tu::bar ntap $y]
 set y [expr {$y + $tap_to_diff}]
-tu::strip pass pfet $w_pa padded $y [list \
+tu::strip pass pfet $width_pass padded $y [list \
     [list col blb M] \
     [list gate sae $l_pass OO] \
     [list col g2 I] \
@@ -232,7 +280,7 @@ set y [tu::bar ntap $y]
 tu::ring ntap $y_a0 $y
 tu::well $y_a0 $y
 set y_top $y
-tu::rails $y_p0 $y_top [list $y_p0 $y_p1 $y_a0 $y_top]
+tu::rails $y_p0 $y_top [list $y_p0 $y_p1 $y_x0 $y_x1 $y_a0 $y_top]
 
 # Ports: bit lines up on metal2 from over their top column, outputs
 # down on metal1
@@ -245,7 +293,7 @@ set segments [tu::draw_tracks]
 tu::draw_bars $segments
 tu::draw_sae $y_top $y_p0
 tu::label_supply vdd -0.3 $y_top_bar 0.3 $y_top
-tu::label_supply vss -0.95 $y_n1 -0.7 [expr {$y_n1 + 0.29}]
+tu::label_supply vss -0.95 $y_n3 -0.7 [expr {$y_n3 + 0.29}]
 tu::ports {bl blb sae dout doutb vdd vss}
 tu::finish $cell $gds
 

@@ -16,6 +16,8 @@ set w_latch_p     0.7
 set l_latch_p     0.5
 set w_precharge   0.42
 set l_precharge   0.15
+set w_precharge_x 0.42
+set l_precharge_x 0.15
 set w_pass        2.0
 set l_pass        0.15
 set w_out_n       0.42

@@ -15,10 +15,12 @@ set w_latch_p     0.5
 set l_latch_p     0.4
 set w_precharge   0.5
 set l_precharge   0.15
+set w_precharge_x 0.5
+set l_precharge_x 0.15
 set w_pass        1.0
 set l_pass        0.15
 set w_out_n       0.5
-set w_out_p       1.0
+set w_out_p       2.0
 set l_out         0.15
 
 set w_tail        0.5

@@ -14,10 +14,12 @@ set w_latch_p     0.42
 set l_latch_p     0.2
 set w_precharge   0.42
 set l_precharge   0.15
+set w_precharge_x 0.42
+set l_precharge_x 0.15
 set w_pass        0.84
 set l_pass        0.15
 set w_out_n       0.42
-set w_out_p       0.84
+set w_out_p       1.68
 set l_out         0.15
 
 set w_tail        0.42

@@ -86,7 +86,7 @@ about   = "Energy per sense, one full cycle, tt 1.8 V"
 figure  = "sense.energy_fj"
 corners = ["tt"]
 reason  = "the specification sets this limit at tt 1.8 V only"
-max     = 121.813
+max     = 132.476
 unit    = "fJ"
 
 [[spec]]
