@@ -88,18 +88,10 @@ set start(read,pre)    {tsae-thold}
 set start(read,dev)    {tsae-thold+tpre}
 set start(read,sae)    {tsae-thold+tpre+tdev}
 
+source [file join $here waves.tcl]
+
 # Start of each pair, and the time of a phase within it
-set begins {}
-set written_pairs 0
-set read_pairs 0
-foreach entry $pairs {
-    lappend begins "tstart+$written_pairs*tpair+$read_pairs*tread"
-    if {[lindex $entry 0] eq "-"} {
-        incr read_pairs
-    } else {
-        incr written_pairs
-    }
-}
+set begins [starts [lmap entry $pairs {expr {[lindex $entry 0] ne "-"}}] tpair tread]
 
 proc kind {pair} {
     global pairs
@@ -116,8 +108,6 @@ proc at {pair phase {offset {}}} {
     }
     return "{$text}"
 }
-
-source [file join $here waves.tcl]
 
 set count [llength $pairs]
 set vdd {{vdd}}

@@ -35,18 +35,8 @@ foreach {pattern rule} $patterns {
 
 # Start of an operation, as a parameter expression: each write takes
 # twrite_op and each read tread_op
-set writes 0
-set reads 0
-set starts {}
-foreach operation $operations {
-    lappend starts "tstart+$writes*twrite_op+$reads*tread_op"
-    if {[lindex $operation 0] eq "write"} {
-        incr writes
-    } else {
-        incr reads
-    }
-}
-set finish "tstart+$writes*twrite_op+$reads*tread_op"
+set starts [starts [lmap operation $operations {expr {[lindex $operation 0] eq "write"}}] twrite_op tread_op]
+set finish [lindex $starts end]
 
 proc at {index {offset {}}} {
     set text [lindex $::starts $index]

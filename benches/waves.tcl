@@ -2,6 +2,24 @@
 # waves.tcl    PWL sources for the generated bench decks
 # ----------------------------------------------------------------------
 
+# Start of each item of a schedule, as a parameter expression, and the
+# end of the schedule after them.  An item of kind 1 takes long, any
+# other short.
+proc starts {kinds long short} {
+    set starts {}
+    set longs 0
+    set shorts 0
+    foreach kind $kinds {
+        lappend starts "tstart+$longs*$long+$shorts*$short"
+        if {$kind} {
+            incr longs
+        } else {
+            incr shorts
+        }
+    }
+    lappend starts "tstart+$longs*$long+$shorts*$short"
+}
+
 # A PWL list that holds each level from its time and moves over tedge.
 # levels is a list of {time level} in time order, from time 0.
 proc pwl {levels} {

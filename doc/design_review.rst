@@ -63,7 +63,7 @@ The table below holds the nine findings of the first design review of the plan, 
    * - 9
      - The CI budget for faults was too low.
      - medium
-     - The budget plans 15 minutes for faults and 48 minutes in all. The block has eight fault entries, each a rebuilt and extracted copy. On 2 cores the clean-clone CI of commit e34c84b took 35 min 17 s in all, with 369 s in the faults group (six entries) and 1509 s in the spec group, where the misread rows and their stretch row run 240 samples of the twelve-read slice bench.
+     - The budget plans 15 minutes for faults and 48 minutes in all. The block has seven fault entries, each a rebuilt and extracted copy. On 2 cores the clean-clone CI of commit af860ab took 26 min 30 s in all, with 295 s in the faults group and 1124 s in the spec group, where the misread rows and their stretch row run 240 samples of the sixteen-read slice bench.
      - The CI run's own time, read from its log.
    * - R1
      - If no column is selected during precharge, the muxed pair is cut off from both precharge stages and keeps the last write data. When a column is then selected, charge sharing leaves about 85 mV of old data against the developed 100 mV.
@@ -172,7 +172,7 @@ Twelve one-line mutants of the benches were run at the review of the first sign-
      - sense-conditions (``cross_vdd``)
    * - sae_edge
      - SAE edge 50 ps moved to 200 ps, 10% to 90%
-     - sense-conditions (``sae_edge_ps``)
+     - sense-conditions (``sae_edge_ps``), misread-conditions, misread-crossed-mux, tail-long-log, tail-quarter-log
    * - dout_load
      - ``dout`` load 5 fF moved to 0.5 fF
      - sense-conditions, sense-energy-hand

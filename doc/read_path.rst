@@ -243,7 +243,7 @@ The schedule covers the reads that an array makes after a write or a read, in bo
 
 A read is right when ``dout`` - ``doutb`` has the right sign and at least half the supply 1 ns (``tsae``) after SAE starts to rise; an undecided read counts as a misread. The bench prints ``misreads``, ``margin_mv`` (the least differential at the amplifier, ``mbl`` - ``mblb`` with the sign of the data, as SAE starts to rise), each read's margin and ``dvin_mv``, and each line's drawn capacitance and its total (``cbl_ff``, held at 100 fF by the row cond_misread_bitline).
 
-Its tests (``tests/benches.test``, misread cases) hold the committed deck to its generator's output and the schedule to the held-data pairs and the back-to-back reads in both polarities on both columns, and run the bench on the schematic slice and on stand-ins written by ``tests/cases/column_cases.tcl``: crossed outputs misread every read with the margin kept; a crossed mux gives a margin of about -99 mV and misreads every read; 2 pF on each output leaves every read undecided; 20 fF added on ``bl0`` shows in its drawn capacitance within 0.1 fF; a missing netlist gives no count. On the schematic slice at 1.5 V every read is right at tt, ss_hot and ff_cold, with a least margin of 97.4 mV at tt (``signoff sim signoff/sense_amp.toml misread --corner C --at vdd=1.5 --schematic --samples 0``).
+Its tests (``tests/benches.test``, misread cases) hold the committed deck to its generator's output and the schedule to the held-data pairs and the back-to-back reads in both polarities on both columns, and run the bench on the schematic slice and on stand-ins written by ``tests/cases/column_cases.tcl``: crossed outputs misread every read with the margin kept; a crossed mux gives a margin of about -99 mV and misreads every read; 2 pF on each output leaves every read undecided; 20 fF added on ``bl0`` shows in its drawn capacitance within 0.1 fF; a missing netlist gives no count. On the schematic slice at 1.5 V every read is right at tt, ss_hot and ff_cold, with a least margin of 99.0 mV at ss_hot (``signoff sim signoff/sense_amp.toml misread --corner C --at vdd=1.5 --schematic --samples 0``).
 
 ``benches/misread_deck.tcl -reads OUT`` writes the same schedule with the write driver off and no word line on, so that each read follows only the reads before it. That deck is a study and is not committed.
 

@@ -292,7 +292,7 @@ The table below sets the first layout (commit e445f75), the stacked-row layout o
 
 An asterisk marks a figure past its limit, and "none" a read whose output found no 50% crossing in its cycle. Each delay pair is a read after a read of the opposite data, in both polarities. The sense bench also times the first read after idle, from the operating point, and only this layout's column gives that figure. The first two columns come from the runs recorded at their commits. This layout's figures come from ``signoff run signoff/sense_amp.toml`` and the commands named, on the commit that brought it.
 
-At the pitch the amplifier is 11% smaller in area than the stacked rows and still symmetric, but it uses more energy, and at tt it is slower. The reset of ``x1`` and ``x2`` charges both nodes to the supply in every cycle. On a copy of the extracted netlist without the delay sizes (latch NMOS 0.35 um long, output PMOS 0.84 um, tail fingers 0.42 um) the amplifier takes 132.9 fJ, 495.5 ps at tt and 917.8 ps at ss_hot on the first read after idle, so the delay sizes cost 7.7 fJ. The table below splits the wiring cost at tt on the draw before the reset (commit 3b18894). Each line zeroes one group of wiring capacitors, or shorts the wire resistors, in a copy of the RC-extracted netlist and reruns the sense deck that ``signoff sim`` wrote (ngspice on ``run.sp`` with the edited ``cells.spice``).
+At the pitch the amplifier is 11% smaller in area than the stacked rows and still symmetric, but it uses more energy and is slower. The reset of ``x1`` and ``x2`` charges both nodes to the supply in every cycle. On a copy of the extracted netlist without the delay sizes (latch NMOS 0.35 um long, output PMOS 0.84 um, tail fingers 0.42 um) the amplifier takes 132.9 fJ, 495.5 ps at tt and 917.8 ps at ss_hot on the first read after idle, so the delay sizes cost 7.7 fJ. The table below splits the wiring cost at tt on the draw before the reset (commit 3b18894). Each line zeroes one group of wiring capacitors, or shorts the wire resistors, in a copy of the RC-extracted netlist and reruns the sense deck that ``signoff sim`` wrote (ngspice on ``run.sp`` with the edited ``cells.spice``).
 
 .. list-table::
    :header-rows: 1
