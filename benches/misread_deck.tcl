@@ -30,15 +30,15 @@ foreach argument $argv {
 # Pairs: the column written, whether the write drives bl low (1) or blb
 # low (0), and the column read.  The read always develops the opposite
 # of the data just written, so a muxed pair or column line that keeps
-# its write swing pulls the read the wrong way.  Pairs 0 to 7 read the
-# column just written, two pairs for each polarity and column.  The
-# first of each two reads the opposite of the last decision; the second
-# writes the opposite of the decision that the amplifier holds through
-# the write and reads that decision again, as a read of one cell, a
-# write of another cell of the same column and a read of the first cell
-# do in an array.  Pairs 8 to 11 read the other column right after the
-# write, so the muxed pair is restored only through the newly selected
-# column.
+# its write swing pulls the read the wrong way.  Pairs 0 to 3 and 6 to 9
+# read the column just written, two pairs for each polarity and column.
+# The first of each two reads the opposite of the last decision; the
+# second writes the opposite of the decision that the amplifier holds
+# through the write and reads that decision again, as a read of one
+# cell, a write of another cell of the same column and a read of the
+# first cell do in an array.  Pairs 12 to 15 read the other column right
+# after the write, so the muxed pair is restored only through the newly
+# selected column.
 #
 # A pair whose written column is "-" is a read alone, back to back with
 # the read before it: no write phase, its precharge starts tsae after
@@ -318,19 +318,15 @@ let margin = 1e6
 # Per read: the outputs tsae after SAE rises, and the differential at
 # the amplifier and on the read column's array side as SAE starts to
 # rise.  sign is +1 where dout must win (blb developed low).
-set written_pairs 0
-set read_pairs 0
 foreach check $checks {
     lassign $check pair written read bl_low
     set sign [expr {$bl_low ? 1 : -1}]
     if {$written eq "-"} {
-        incr read_pairs
         puts $out "* Read $pair: column $read right after a read of it"
     } else {
-        incr written_pairs
         puts $out "* Read $pair: column $read after a write of column $written"
     }
-    set rise "tstart + $written_pairs * tpair + $read_pairs * tread - thold"
+    set rise "[lindex $begins [expr {$pair + 1}]]-thold"
     puts $out "let col_diff = v(bl$read) - v(blb$read)"
     puts $out "let t_out = $rise + tsae - 20p"
     puts $out "let t_sae = $rise"

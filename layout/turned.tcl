@@ -182,11 +182,14 @@ proc tu::point_pair {x net y} {
     point [expr {-$x}] [partner $net] $y
 }
 
-# mcon with its metal1 pad, over li already drawn
+# mcon with its metal1 pad, over li already drawn; the centre is snapped
+# first, as for via1
 proc tu::mcon_pair {x y} {
     variable cut_half
     variable mcon_pad_x
     variable mcon_pad_y
+    set x [snap $x]
+    set y [snap $y]
     pair mcon [expr {$x - $cut_half}] [expr {$y - $cut_half}] \
         [expr {$x + $cut_half}] [expr {$y + $cut_half}]
     pair m1 [expr {$x - $mcon_pad_x}] [expr {$y - $mcon_pad_y}] \

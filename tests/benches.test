@@ -184,9 +184,9 @@ test misread-deck-back-to-back "the schedule reads opposite data back to back, e
     set channel [open benches/misread.sp]
     set deck [read $channel]
     close $channel
-    set rises [regexp -all -inline -line {^let t_sae = tstart \+ [0-9]+ \* tpair \+ [0-9]+ \* tread - thold$} $deck]
-    list [lsort -unique $found] [llength $rises] [lindex $rises 4]
-} -result [list {00 01 10 11} $reads {let t_sae = tstart + 4 * tpair + 1 * tread - thold}]
+    set rises [regexp -all -inline -line {^let t_sae = tstart\+[0-9]+\*tpair\+[0-9]+\*tread-thold$} $deck]
+    list [lsort -unique $found] [llength $rises] [lindex $rises 4] [lindex $rises 6]
+} -result [list {00 01 10 11} $reads {let t_sae = tstart+4*tpair+1*tread-thold} {let t_sae = tstart+5*tpair+2*tread-thold}]
 
 # The reads-only study deck keeps the write driver and every word line
 # off, and reads the same schedule

@@ -219,4 +219,24 @@ test turned-via-half-grid "a via1 centred half a grid step off keeps its pad 0.0
     concat [via_overlaps -0.68 32.2825] [via_overlaps -0.68 32.2805] [via_overlaps -0.68 32.28]
 } -result {0.030 0.030 0.030 0.030 0.030 0.030}
 
+# The same for an mcon along its pad's long side, which must keep
+# 0.06 um (m1.5, with 0.03 um across it)
+proc mcon_overlaps {x y} {
+    fresh
+    tu::mcon_pair $x $y
+    foreach shape $::painted {
+        lassign $shape layer x0 y0 x1 y1
+        if {$x0 < 0} {
+            set edges($layer) [list $y0 $y1]
+        }
+    }
+    lassign $edges(m1) pad0 pad1
+    lassign $edges(mcon) cut0 cut1
+    list [format %.3f [expr {$cut0 - $pad0}]] [format %.3f [expr {$pad1 - $cut1}]]
+}
+
+test turned-mcon-half-grid "an mcon centred half a grid step off keeps its pad 0.06 um past the cut" -body {
+    concat [mcon_overlaps -0.68 -0.9825] [mcon_overlaps -0.68 -0.9805] [mcon_overlaps -0.68 -0.98]
+} -result {0.060 0.060 0.060 0.060 0.060 0.060}
+
 cleanupTests
